@@ -80,8 +80,9 @@ def test_window_outside_the_data_fails():
 # Bench figures
 
 def mixer(time, baseband, gain, leak=0.0):
-    """Ideal harmonic mixer: a DC baseband Vd gives 2 * gain * Vd at 3fLO, a sine of peak Vd a sideband of gain * Vd."""
-    return baseband * 2 * gain * np.cos(2 * math.pi * CARRIER * time) + leak * np.cos(2 * math.pi * CARRIER * time + 0.7)
+    """Ideal harmonic mixer: DC of Vd gives 2 * gain * Vd at 3fLO, a sine of peak Vd a sideband of gain * Vd."""
+    angle = 2 * math.pi * CARRIER * time
+    return baseband * 2 * gain * np.cos(angle) + leak * np.cos(angle + 0.7)
 
 
 def test_upper_and_lower_sidebands_are_told_apart():

@@ -82,7 +82,7 @@ def _window(time, values, start, stop):
     time = np.asarray(time, dtype=float)
     values = np.asarray(values, dtype=float)
     if time.ndim != 1 or time.shape != values.shape or time.size < 2:
-        raise ToneError(f"time and values must be two 1-D arrays of equal length, got {time.shape} and {values.shape}")
+        raise ToneError(f"time and values must be 1-D arrays of one length, got {time.shape} and {values.shape}")
     if not stop > start:
         raise ToneError(f"the window [{start:.9g}, {stop:.9g}] s is empty")
     if np.any(np.diff(time) <= 0):
@@ -90,7 +90,8 @@ def _window(time, values, start, stop):
 
     slack = EDGE_TOLERANCE * (stop - start)
     if start < time[0] - slack or stop > time[-1] + slack:
-        raise ToneError(f"the window [{start:.9g}, {stop:.9g}] s lies outside the data [{time[0]:.9g}, {time[-1]:.9g}] s")
+        raise ToneError(f"the window [{start:.9g}, {stop:.9g}] s lies outside the data "
+                        f"[{time[0]:.9g}, {time[-1]:.9g}] s")
 
     inside = (time > start) & (time < stop)
     ends = np.interp([start, stop], time, values)

@@ -1,0 +1,40 @@
+* upmix top level: LO chain on the filtered supply vdd_f, mixer core into the PA-driver input
+
+.subckt upmix lo_in bb_p bb_n code2 code1 code0 out_p out_n vdd vss
+
+* vdd_f supply filter
+* 29.5 ohm keeps the drop near 35 mV at 1.2 mA; with 13 x 38 pF the RC is 14.6 ns,
+* which takes a 35 MHz ripple down by about 10 dB before the seven LO stages
+xrfilt vdd vdd_f vss rppd w=20u l=2u b=0
+xcd1 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd2 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd3 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd4 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd5 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd6 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd7 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd8 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd9 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd10 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd11 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd12 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd13 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+
+* blocks
+xlo lo_in lo vdd_f vss lo_input
+xangle lo code2 code1 code0 pa_n pb_n vdd_f vss angle_gen
+xdrive pa_n pb_n da db vdd_f vss driver
+xcore da db bb_p bb_n out_p out_n vdd_f vss mixer_core
+
+* estimated wire loads, ideal capacitors standing in for routing that is not drawn
+cw_lo lo vss 4f
+cw_pa pa_n vss 3f
+cw_pb pb_n vss 3f
+cw_da da vss 8f
+cw_db db vss 8f
+cw_outp out_p vss 6f
+cw_outn out_n vss 6f
+cw_bbp bb_p vss 10f
+cw_bbn bb_n vss 10f
+
+.ends upmix

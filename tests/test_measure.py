@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from upmix import measure
+from upmix.tones import ToneError
+
+PERIOD = measure.PERIOD
+
+
+def gate_wave(time, start, width, edge=20e-12, high=1.2):
+    """Active-low trapezoid pulses, one a period, starting (at mid-swing) at start and lasting width."""
+    phase = np.mod(time - start + edge / 2, PERIOD)
+    low = np.clip(phase / edge, 0, 1) * np.clip((width + edge - phase) / edge, 0, 1)
+    return high * (1 - low)
+
+
+@pytest.fixture
+def time():
+    rng = np.random.default_rng(7)
+    steps = rng.uniform(0.5e-12, 3e-12, 24000)
+    return np.concatenate([[0], np.cumsum(steps)])
+
+
+def test_crossings_both_directions():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = np.sin(2 * np.pi * 1e9 * (time - 0.2e-9))
+    assert measure.crossings(time, wave, 0.0, rising=True) == pytest.approx([0.2e-9, 1.2e-9, 2.2e-9, 3.2e-9], abs=1e-13)
+    assert measure.crossings(time, wave, 0.0, rising=False) == pytest.approx([0.7e-9, 1.7e-9, 2.7e-9, 3.7e-9], abs=1e-13)
+
+
+def test_timing_widths_and_offset(time):
+    gate_a = gate_wave(time, 0.1e-9, 150e-12)
+    gate_b = gate_wave(time, 0.1e-9 + PERIOD / 2 + 3e-12, 140e-12)
+    width_a, width_b, offset = measure.timing(time, gate_a, gate_b, 2e-9, 30e-9)
+    assert width_a == pytest.approx(150e-12, abs=0.3e-12)
+    assert width_b == pytest.approx(140e-12, abs=0.3e-12)
+    assert offset == pytest.approx(3e-12, abs=0.3e-12)
+
+
+def test_timing_tells_a_from_b(time):
+    gate_a = gate_wave(time, 0.1e-9, 150e-12)
+    gate_b = gate_wave(time, 0.1e-9 + PERIOD / 2 - 5e-12, 140e-12)
+    width_b, width_a, offset = measure.timing(time, gate_b, gate_a, 2e-9, 30e-9)
+    assert (width_b, width_a) == pytest.approx((140e-12, 150e-12), abs=0.3e-12)
+    assert offset == pytest.approx(5e-12, abs=0.3e-12)
+
+
+def test_duty_of_a_square(time):
+    square = 1.2 - gate_wave(time, 0.2e-9, 0.52 * PERIOD)
+    assert measure.duty(time, square, 2e-9, 30e-9) == pytest.approx(0.52, abs=1e-3)
+
+
+def test_conduction_of_a_sharp_pulse(time):
+    gate = gate_wave(time, 0.1e-9, 200e-12, edge=2e-12)
+    table = np.linspace(0, 1.4, 281)
+    conductance = np.where(table < 0.6, 0.01, 0.0)
+    share = measure.conduction(time, gate, table, conductance, 2.1e-9, 2.1e-9 + 20 * PERIOD)
+    assert share == pytest.approx(200e-12 / PERIOD, rel=0.01)
+
+
+def test_conduction_counts_partial_overdrive(time):
+    gate = np.full_like(time, 0.3)
+    table = np.linspace(0, 1.4, 281)
+    conductance = np.clip(0.6 - table, 0, None) / 0.6 * 0.01
+    assert measure.conduction(time, gate, table, conductance, 2e-9, 12e-9) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_conduction_refuses_a_dead_switch(time):
+    table = np.linspace(0, 1.4, 281)
+    with pytest.raises(ToneError, match="does not conduct"):
+        measure.conduction(time, gate_wave(time, 0.1e-9, 150e-12), table, -0.01 * np.ones_like(table), 2e-9, 12e-9)
+
+
+def test_modulation_recovers_edge_jitter():
+    index = np.arange(160)
+    edges = 50e-9 + index * PERIOD
+    edges = edges + 3.2e-12 * np.sin(2 * np.pi * 35e6 * edges + 0.4)
+    assert measure.modulation(edges, 35e6) == pytest.approx(3.2e-12, rel=0.02)
+
+
+def test_window_outside_the_data(time):
+    with pytest.raises(ToneError, match="outside"):
+        measure.duty(time, gate_wave(time, 0.2e-9, 0.5 * PERIOD), 2e-9, 80e-9)
+
+
+def test_switch_table_missing_or_garbled(tmp_path):
+    with pytest.raises(ToneError, match="codes_switch.txt"):
+        measure.switch_table(tmp_path)
+    (tmp_path / "codes_switch.txt").write_text(" v-sweep g_mid g_hi g_lo\n 0 1e-3 oops 1e-3\n")
+    with pytest.raises(ToneError, match="codes_switch.txt"):
+        measure.switch_table(tmp_path)
+    (tmp_path / "codes_switch.txt").write_text(" v-sweep g_mid\n" + "".join(f" {k} 1e-3\n" for k in range(20)))
+    with pytest.raises(ToneError, match="three conductances"):
+        measure.switch_table(tmp_path)
+
+
+def test_command_fails_on_a_missing_waveform(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["sideband", str(tmp_path)])
+    assert "sideband.txt" in str(stop.value)

@@ -1,0 +1,187 @@
+"""Figures of the upmix benches, printed as 'name = value' lines from the waveforms each deck writes."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import tones
+from .tones import ToneError, db
+
+PERIOD = 1 / tones.LO_FREQUENCY
+DC_INPUT = 0.2
+
+
+def crossings(time, values, level, rising):
+    """Times at which the waveform crosses level upwards (rising) or downwards, interpolated linearly."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def midswing(values):
+    return 0.5 * (values.max() + values.min())
+
+
+def window(time, values, start, stop):
+    """The part of a waveform inside [start, stop]."""
+    if start < time[0] or stop > time[-1]:
+        raise ToneError(f"the window {start:g} s to {stop:g} s lies outside the data ({time[0]:g} s to {time[-1]:g} s)")
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise ToneError(f"no samples between {start:g} s and {stop:g} s")
+    return time[keep], values[keep]
+
+
+def pulses(time, gate, start, stop):
+    """Start and end of each active-low pulse of a switch gate inside the window, at mid-swing."""
+    time, gate = window(time, gate, start, stop)
+    level = midswing(gate)
+    falls = crossings(time, gate, level, rising=False)
+    rises = crossings(time, gate, level, rising=True)
+    if len(falls) < 2:
+        raise ToneError(f"fewer than two gate pulses between {start:g} s and {stop:g} s")
+    rises = np.array([rises[rises > fall][0] for fall in falls[:-1] if np.any(rises > fall)])
+    return falls[: len(rises)], rises
+
+
+def timing(time, gate_a, gate_b, start, stop):
+    """Mean width of A and B pulses, and B's start minus A's start less half a period, in seconds."""
+    start_a, end_a = pulses(time, gate_a, start, stop)
+    start_b, end_b = pulses(time, gate_b, start, stop)
+    offset = np.mean([(b - start_a[start_a < b][-1]) - PERIOD / 2 for b in start_b if np.any(start_a < b)])
+    return np.mean(end_a - start_a), np.mean(end_b - start_b), offset
+
+
+def duty(time, square, start, stop):
+    """High time over period of a square wave, from whole periods inside the window."""
+    time, square = window(time, square, start, stop)
+    level = midswing(square)
+    rises = crossings(time, square, level, rising=True)
+    falls = crossings(time, square, level, rising=False)
+    highs = [falls[falls > rise][0] - rise for rise in rises[:-1] if np.any(falls > rise)]
+    if not highs:
+        raise ToneError("no whole period of the square wave in the window")
+    return np.mean(highs) / np.mean(np.diff(rises))
+
+
+def conduction(time, gate, gate_table, conductance, start, stop):
+    """Effective conduction: switch conductance integrated over the window, over its full-on value and the window."""
+    order = np.argsort(gate_table)
+    gate_table, conductance = np.asarray(gate_table)[order], np.asarray(conductance)[order]
+    if gate.min() < gate_table[0] - 0.2 or gate.max() > gate_table[-1]:
+        raise ToneError("the gate swings outside the conductance table")
+    time, gate = window(time, gate, start, stop)
+    full_on = np.interp(0.0, gate_table, conductance)
+    if not full_on > 0:
+        raise ToneError("the switch does not conduct with its gate at ground")
+    return np.trapezoid(np.interp(gate, gate_table, conductance), time) / (full_on * (stop - start))
+
+
+def modulation(times, frequency):
+    """Peak of the component at frequency in a series of edge times, after removing their straight-line trend."""
+    index = np.arange(len(times))
+    error = times - np.polyval(np.polyfit(index, times, 1), index)
+    basis = np.column_stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times), np.ones_like(times)])
+    weights = np.linalg.lstsq(basis, error, rcond=None)[0]
+    return float(np.hypot(weights[0], weights[1]))
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def sideband(folder):
+    time, columns = tones.read_wave(folder / "sideband.txt", 50e-9, 250e-9, names=["out_diff", "bb_diff"])
+    out, baseband = columns["out_diff"], columns["bb_diff"]
+    upper = tones.sideband_gain(time, out, baseband, 50e-9, 250e-9)
+    reference = abs(tones.tone(time, out, tones.UPPER_SIDEBAND, 50e-9, 250e-9))
+    show("cg_db", db(upper))
+    show("lsb_db", db(tones.sideband_gain(time, out, baseband, 50e-9, 250e-9, lower=True)))
+    show("sideband_mv", 1e3 * reference)
+    for name, frequency in (("carrier_sine_dbc", tones.CARRIER), ("flo_plus_dbc", tones.LO_FREQUENCY + tones.BASEBAND_FREQUENCY),
+                            ("flo_minus_dbc", tones.LO_FREQUENCY - tones.BASEBAND_FREQUENCY),
+                            ("lo2_plus_dbc", 2 * tones.LO_FREQUENCY + tones.BASEBAND_FREQUENCY)):
+        show(name, db(abs(tones.tone(time, out, frequency, 50e-9, 250e-9)) / reference))
+
+
+def switch_table(folder):
+    """The replica switch's conductance against its gate voltage, with the source at vcm and vcm +/- 100 mV."""
+    path = folder / "codes_switch.txt"
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ToneError(f"{path}: cannot read the conductance table ({error})") from None
+    if data.shape[1] != 4 or len(data) < 10:
+        raise ToneError(f"{path}: expected the gate sweep and three conductances, got an array of {data.shape}")
+    return {"gate": data[:, 0], "mid": data[:, 1], "hi": data[:, 2], "lo": data[:, 3]}
+
+
+def codes(folder):
+    table = switch_table(folder)
+    time, columns = tones.read_wave(folder / "codes.txt", 50e-9, 200e-9)
+    out, baseband = columns["out_diff"], columns["bb_diff"]
+    gate_a, gate_b = columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"]
+    gains = []
+    for code in range(8):
+        start, stop = 50e-9 + 20e-9 * code, 60e-9 + 20e-9 * code
+        dc_input = tones.average(time, baseband, start, stop)
+        gains.append(db(tones.third_harmonic_gain(time, out, dc_input, start, stop)))
+        show(f"cg3_db_{code}", gains[-1])
+        for side in ("mid", "hi", "lo"):
+            share = conduction(time, gate_a, table["gate"], table[side], start, stop)
+            if side == "mid":
+                show(f"duty_{code}", share)
+                show(f"conduction_ps_{code}", share * PERIOD * 1e12)
+                best = share
+            else:
+                show(f"duty_{side}_{code}", share)
+        width_a, width_b, offset = timing(time, gate_a, gate_b, start, stop)
+        show(f"width_a_ps_{code}", width_a * 1e12)
+        show(f"width_b_ps_{code}", width_b * 1e12)
+    show("cg3_step_min_db", min(np.diff(gains)))
+    show("cg3_span_db", gains[7] - gains[0])
+    show("duty_best", best)
+
+
+def balance(folder):
+    time, columns = tones.read_wave(folder / "balance.txt", 50e-9, 80e-9)
+    out, baseband = columns["out_diff"], columns["bb_diff"]
+    dc_input = tones.average(time, baseband, 70e-9, 80e-9)
+    cg3 = tones.third_harmonic_gain(time, out, dc_input, 70e-9, 80e-9)
+    third = abs(tones.tone(time, out, tones.CARRIER, 70e-9, 80e-9))
+    second = abs(tones.tone(time, out, 2 * tones.LO_FREQUENCY, 70e-9, 80e-9))
+    show("carrier_dbc", tones.carrier_dbc(time, out, cg3, 50e-9, 60e-9))
+    show("lo2_db", db(second / third))
+    show("cg3_db", db(cg3))
+    show("lo_duty_pct", 100 * duty(time, columns["v(xdut.lo)"], 50e-9, 80e-9))
+    width_a, width_b, offset = timing(time, columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"], 50e-9, 80e-9)
+    show("offset_ps", offset * 1e12)
+    show("width_difference_ps", (width_a - width_b) * 1e12)
+
+
+def ripple(folder):
+    time, columns = tones.read_wave(folder / "ripple.txt", 50e-9, 250e-9)
+    show("spur_dbc", tones.spur_dbc(time, columns["out_diff"], 50e-9, 250e-9))
+    starts, _ = pulses(time, columns["v(xdut.xcore.ga_n)"], 50e-9, 250e-9)
+    show("path_ps_per_mv", modulation(starts, tones.RIPPLE_FREQUENCY) * 1e12 / 10)
+
+
+BENCHES = {"sideband": sideband, "codes": codes, "balance": balance, "ripple": ripple}
+
+
+def main(arguments):
+    if not arguments or arguments[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m upmix.measure {{{'|'.join(BENCHES)}}} [folder]")
+    folder = Path(arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[arguments[0]](folder)
+    except ToneError as error:
+        sys.exit(f"measure {arguments[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
