@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test sideband signoff clean
+.PHONY: all setup netlists test check sideband signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -21,8 +21,23 @@ build/%.spice: xschem/%.sch
 	@grep -q '^\*\*\.ends' $@ || { cat build/$*.xschem.log; rm -f $@; echo "xschem did not netlist $<"; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { rm -f $@; echo "$< uses a symbol that xschem did not find"; exit 1; }
 
+# sub-schematics of a leaf
+build/lo_input.spice: xschem/lo_input_core.sch xschem/lo_input_core.sym
+
+# tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
+setup:
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "the $(KIT) PDK is not under PDK_ROOT"; exit 1; }
+	$(PYTHON) -m pip install -q -r requirements.txt
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
+
+# the project's test command: unit tests, then the whole sign-off with the open items printed first
+check: test
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
 
 sideband: netlists
 	signoff sim $(CONFIG) sideband --corner tt

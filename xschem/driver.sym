@@ -16,15 +16,15 @@ T {pa_n} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=pb_n dir=in}
 T {pb_n} -95 24 0 0 0.2 0.2 {}
-L 4 -120 50 -100 50 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=vdd dir=inout}
-T {vdd} -95 44 0 0 0.2 0.2 {}
-L 4 -120 70 -100 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=vss dir=inout}
-T {vss} -95 64 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=da dir=out}
 T {da} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}
 B 5 117.5 27.5 122.5 32.5 {name=db dir=out}
 T {db} 95 24 0 1 0.2 0.2 {}
+L 4 -120 50 -100 50 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=vdd dir=inout}
+T {vdd} -95 44 0 0 0.2 0.2 {}
+L 4 -120 70 -100 70 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=vss dir=inout}
+T {vss} -95 64 0 0 0.2 0.2 {}

@@ -1,0 +1,115 @@
+import math
+
+import numpy as np
+import pytest
+
+from upmix.settle import PERIOD, RAMP_END, SettleError, main, read_wave, startup
+
+EDGE = 20e-12
+STEP = 1e-12
+
+
+def square(duties, vdd=1.2, first_rise=RAMP_END + 0.3e-9):
+    """Trapezoid square wave with one period a duty, sampled every STEP, the supply ramped to vdd by RAMP_END.
+    A duty of None leaves lo high into the next period."""
+    corners_time, corners_value = [0.0], [0.0]
+    for number, duty in enumerate(duties):
+        rise = first_rise + number * PERIOD
+        if number == 0 or duties[number - 1] is not None:
+            corners_time += [rise - EDGE / 2, rise + EDGE / 2]
+            corners_value += [0.0, vdd]
+        if duty is not None:
+            corners_time += [rise + duty * PERIOD - EDGE / 2, rise + duty * PERIOD + EDGE / 2]
+            corners_value += [vdd, 0.0]
+    time = np.arange(0.0, first_rise + len(duties) * PERIOD, STEP)
+    lo = np.interp(time, corners_time, corners_value)
+    supply = np.interp(time, [0.0, RAMP_END], [0.0, vdd])
+    return time, lo, supply
+
+
+def write_wave(path, time, lo, supply, header=" time            v(lo)           v(vdd_f)"):
+    rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e} " for t, a, b in zip(time, lo, supply))
+    path.write_text(header + "\n" + rows + "\n")
+    return path
+
+
+@pytest.mark.parametrize("start", [0.30, 0.70])
+@pytest.mark.parametrize("vdd", [1.08, 1.32])
+def test_exponential_settling_gives_the_known_time(start, vdd):
+    tau = 5e-9
+    duties = [0.5 + (start - 0.5) * math.exp(-number * PERIOD / tau) for number in range(60)]
+    first_good = next(number for number, duty in enumerate(duties) if abs(duty - 0.5) <= 0.01 - 1e-6)
+    time, lo, supply = square(duties, vdd)
+
+    delay, final = startup(time, lo, supply)
+
+    assert delay == pytest.approx(0.3e-9 + first_good * PERIOD, abs=1e-12)
+    assert delay == pytest.approx(tau * math.log(20), abs=PERIOD)
+    assert final == pytest.approx(0.5, abs=1e-3)
+
+
+def test_a_late_missing_edge_restarts_the_count():
+    duties = [0.5] * 50
+    duties[20] = None
+    time, lo, supply = square(duties)
+
+    delay, _ = startup(time, lo, supply)
+
+    assert delay == pytest.approx(0.3e-9 + 22 * PERIOD, abs=1e-12)
+
+
+def test_settled_from_the_first_period():
+    time, lo, supply = square([0.47] * 30)
+    delay, final = startup(time, lo, supply)
+    assert delay == pytest.approx(0.3e-9, abs=1e-12)
+    assert final == pytest.approx(0.47, abs=1e-4)
+
+
+def test_an_unsettled_end_fails():
+    duties = [0.5 - 0.2 * math.exp(-number * PERIOD / 40e-9) for number in range(40)]
+    with pytest.raises(SettleError, match="not settled"):
+        startup(*square(duties))
+
+
+def test_lo_that_stops_toggling_fails():
+    time, lo, supply = square([0.5] * 30)
+    time = np.append(time, time[-1] + np.arange(1, 5000) * STEP)
+    lo = np.append(lo, np.zeros(4999))
+    supply = np.append(supply, np.full(4999, supply[-1]))
+    with pytest.raises(SettleError, match="not toggling"):
+        startup(time, lo, supply)
+
+
+def test_file_round_trip_and_printout(tmp_path, capsys):
+    path = write_wave(tmp_path / "startup.txt", *square([0.5] * 30))
+    time, columns = read_wave(path)
+    assert len(time) == len(columns["v(lo)"]) == len(columns["v(vdd_f)"])
+
+    main([str(path)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["startup_ns"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(lines["settled_duty_pct"]) == pytest.approx(50.0, abs=0.01)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(SettleError, match="cannot read"):
+        read_wave(tmp_path / "startup.txt")
+    with pytest.raises(SystemExit, match="settle: .*cannot read"):
+        main([str(tmp_path / "startup.txt")])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no header"),
+    (" 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "no header"),
+    (" time v(lo)\n 0.0 0.0\n 1e-12 0.1\n", "no column v\\(vdd_f\\)"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 garbage 0.1\n", "not numeric"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1\n", "line 3"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n", "at least two rows"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 0.0 0.1 0.1\n", "time does not increase"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 nan 0.1\n", "not finite"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "startup.txt"
+    path.write_text(text)
+    with pytest.raises(SettleError, match=message):
+        read_wave(path)
