@@ -1,0 +1,98 @@
+# upmix
+
+upmix is the transmit upconversion mixer of a 2.4 GHz low-power radio in IHP SG13G2. It is a
+differential passive harmonic mixer built from sg13_lv inverters. A 10 MHz baseband is put on
+the third harmonic of an 800 MHz LO, so the wanted sideband lands at 2.41 GHz, at the input of
+a PA driver. A 3-bit code sets the conduction angle of the switches and so the output power.
+
+The idea comes from the inverter mixer of the thesis "Synthesis and design of CMOS mixers with
+carrier feed-through cancellation and output power modulation for wireless communication
+systems" (A. I. Bautista Castillo, chapter 3): the baseband feeds the sources of an inverter's
+PMOS, and the LO switches the inverter. We switch each output with two narrow pulses per LO
+period instead of one. Pulse A starts on the rising LO edge and connects out_p to bb_p and out_n
+to bb_n. Pulse B starts on the falling edge and crosses them. The differential output is then
+the baseband times s(t) = pA - pB, which has no even LO harmonics, and its third harmonic is
+twice that of a single pulse train. Between pulses, weak series NMOS feet hold the outputs, so
+the tank is not shorted.
+
+## Block diagram
+
+```
+            vdd ──[rppd 29.5 Ω]──┬── vdd_f (MOS decoupling 494 pF) ── supply of every block
+                                 │
+ lo_in ─► lo_input ─lo─► angle_gen ─pa_n,pb_n─► driver ─da,db─► mixer_core ─► out_p, out_n ─► PA input
+ (800 MHz  (Cc, self-biased   ▲ code2..0    (3 inverters     (last inverter,      (8 nH, 545 fF,
+  sine)     inverter, 2nd     │             each chain)       4 PMOS switches,     969 Ω, Q = 8)
+            inverter)       3-bit code                         4 NMOS feet)
+                                                                  ▲
+                                                      bb_p, bb_n (vcm ± 100 mV, 10 MHz, 50 Ω)
+```
+
+| block | source | contents |
+|---|---|---|
+| lo_input | xschem/lo_input.sch, lo_input_core.sch | MIM coupling capacitor, inverter self-biased by an rppd feedback resistor, second inverter of the same P/N ratio |
+| angle_gen | xschem/angle_gen.sch | current-starved delay fed from vdd_f through rppd, 3-bit code, balanced true and complement splitters, two identical NAND2 pulse gates |
+| driver | xschem/driver.sch | two matched chains of three inverters, taper of about 3 |
+| mixer_core | xschem/mixer_core.sch | last inverter of each chain, four 32 µm PMOS switches, four 1 µm by 4 µm NMOS feet |
+| upmix | spice/upmix.spice | top level, vdd_f filter, estimated wire loads |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| lo_in | input | 800 MHz sine, AC coupled on chip |
+| bb_p, bb_n | input | baseband, vcm ± 100 mV at 10 MHz, from 50 Ω each |
+| code2, code1, code0 | input | conduction-angle code, static vdd/vss levels, code 7 is the best code |
+| out_p, out_n | output | differential RF output to the PA-driver input |
+| vdd, vss | supply | 1.08 to 1.32 V, ground |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, GNU make, Python 3 with
+the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
+machine. `signoff` runs every bench at every corner and holds each figure to the
+specification's limits. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
+means that everything that failed is listed in `signoff/pending`.
+
+On a fresh machine:
+
+```
+make setup sideband     # the main job: the sideband bench at tt, with gain, power and products
+make setup check        # the tests: netlists, pytest, then signoff run on signoff/upmix.toml
+```
+
+`make check` is what CI runs (`.ci/run`). It prints the open items of `signoff/pending` before
+the sign-off. While working, one bench at one corner is run with
+`signoff sim signoff/upmix.toml BENCH --corner tt`.
+
+## Benches
+
+| bench | circuit and stimulus | figures |
+|---|---|---|
+| sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
+| codes | whole circuit, 200 mV DC baseband, code 0 to 7 in one run | cg3 and effective conduction per code, cg3_step_min_db, cg3_span_db, duty_best |
+| balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
+| ripple | sideband run with 10 mV at 35 MHz on vdd | spur_dbc, path_ps_per_mv |
+| startup | lo_input with its load, supply ramped from 0 in 10 ns | startup_ns |
+| loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
+| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | pulse widths and A/B offset per code |
+
+Tones are measured by `upmix/tones.py`, a coherent single-bin DFT on the non-uniform ngspice
+time grid. The bench figures are computed by `upmix/measure.py` and `upmix/settle.py`. The
+effective conduction of a code is the switch conductance integrated over the window divided by
+its full-on value, with the conductance table taken from replica switches in the same deck
+(source at vcm and at vcm ± 100 mV).
+
+## Run cost
+
+RUN_COST
+
+## Documents
+
+- doc/design_review.rst: the review findings and the runs that cover them.
+- doc/notes/: one note per design failure, with its cause and fix.
+- signoff/pending: every figure not met yet and every part not built yet.
