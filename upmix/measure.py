@@ -10,7 +10,10 @@ from . import tones
 from .tones import ToneError, db
 
 PERIOD = 1 / tones.LO_FREQUENCY
-DC_INPUT = 0.2
+
+# A code whose switches conduct for less than 6 ps a period gives no gain figure worth comparing:
+# its 3fLO tone is numerical residue, and a span or step taken from it would pass for the wrong reason.
+DEAD_CONDUCTION = 0.005
 
 
 def crossings(time, values, level, rising):
@@ -125,26 +128,27 @@ def codes(folder):
     time, columns = tones.read_wave(folder / "codes.txt", 50e-9, 200e-9)
     out, baseband = columns["out_diff"], columns["bb_diff"]
     gate_a, gate_b = columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"]
-    gains = []
+    gains, shares = [], []
     for code in range(8):
         start, stop = 50e-9 + 20e-9 * code, 60e-9 + 20e-9 * code
         dc_input = tones.average(time, baseband, start, stop)
         gains.append(db(tones.third_harmonic_gain(time, out, dc_input, start, stop)))
+        shares.append(conduction(time, gate_a, table["gate"], table["mid"], start, stop))
         show(f"cg3_db_{code}", gains[-1])
-        for side in ("mid", "hi", "lo"):
-            share = conduction(time, gate_a, table["gate"], table[side], start, stop)
-            if side == "mid":
-                show(f"duty_{code}", share)
-                show(f"conduction_ps_{code}", share * PERIOD * 1e12)
-                best = share
-            else:
-                show(f"duty_{side}_{code}", share)
-        width_a, width_b, offset = timing(time, gate_a, gate_b, start, stop)
-        show(f"width_a_ps_{code}", width_a * 1e12)
-        show(f"width_b_ps_{code}", width_b * 1e12)
-    show("cg3_step_min_db", min(np.diff(gains)))
-    show("cg3_span_db", gains[7] - gains[0])
-    show("duty_best", best)
+        show(f"duty_{code}", shares[-1])
+        show(f"conduction_ps_{code}", shares[-1] * PERIOD * 1e12)
+        for side in ("hi", "lo"):
+            show(f"duty_{side}_{code}", conduction(time, gate_a, table["gate"], table[side], start, stop))
+        if shares[-1] >= DEAD_CONDUCTION:
+            width_a, width_b, _ = timing(time, gate_a, gate_b, start, stop)
+            show(f"width_a_ps_{code}", width_a * 1e12)
+            show(f"width_b_ps_{code}", width_b * 1e12)
+    dead = sum(share < DEAD_CONDUCTION for share in shares)
+    show("dead_codes", dead)
+    if not dead:
+        show("cg3_step_min_db", min(np.diff(gains)))
+        show("cg3_span_db", gains[7] - gains[0])
+    show("duty_best", shares[7])
 
 
 def balance(folder):

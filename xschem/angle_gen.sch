@@ -56,17 +56,17 @@ C {lab_pin.sym} 1220 -1130 0 1 {name=l24 lab=vdd}
 C {lab_pin.sym} 1180 -1100 0 0 {name=l25 lab=rc}
 C {lab_pin.sym} 1220 -1100 0 1 {name=l26 lab=vdd}
 T {five times the core current into the code bank} 1290 -1110 0 0 0.16 0.16 {}
-C {sg13g2_pr/rppd.sym} 1600 -1100 0 0 {name=R2 w=0.5e-6 l=95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1600 -1100 0 0 {name=R2 w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 -1130 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 1600 -1070 0 1 {name=l28 lab=vbn}
-T {49 kohm from vdd, a (vdd-Vgs)/R share that leaves some slow-corner spread for the NAND} 1690 -1110 0 0 0.16 0.16 {}
+T {41 kohm from vdd, a (vdd-Vgs)/R share; sets the code 7 width near 0.12 duty at tt} 1690 -1110 0 0 0.16 0.16 {}
 T {code bank: the diode grows with the code, so the mirrored current falls and the delay rises linearly} 0 -820 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M7 l=0.26u w=3u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=M7 l=0.26u w=4.2u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 1 {name=l29 lab=vbn}
 C {lab_pin.sym} 20 -670 0 1 {name=l30 lab=vss}
 C {lab_pin.sym} -20 -700 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 20 -700 0 1 {name=l32 lab=vss}
-T {code 0 diode, 5 fingers of 0.6 um} 90 -710 0 0 0.16 0.16 {}
+T {code 0 diode, 7 fingers of 0.6 um: a wider code-0 pulse, the narrowest the driver passes at tt} 90 -710 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -700 0 0 {name=M8 l=0.26u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 1 {name=l33 lab=leg1}
 C {lab_pin.sym} 420 -670 0 1 {name=l34 lab=vss}
