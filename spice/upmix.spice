@@ -3,8 +3,8 @@
 .subckt upmix lo_in bb_p bb_n code2 code1 code0 out_p out_n vdd vss
 
 * vdd_f supply filter
-* 29.5 ohm keeps the drop near 35 mV at 1.2 mA; with 13 x 38 pF the RC is 14.6 ns,
-* which takes a 35 MHz ripple down by about 10 dB before the seven LO stages
+* 29.5 ohm keeps the drop under 40 mV at the 1.3 mA of ff_cold. With 32 x 38 pF the RC is 36 ns,
+* which takes a 35 MHz ripple down by about 18 dB, because the LO path moves by 0.5 ps/mV at ss_cold
 xrfilt vdd vdd_f vss rppd w=20u l=2u b=0
 xcd1 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd2 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
@@ -19,6 +19,25 @@ xcd10 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd11 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd12 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd13 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd14 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd15 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd16 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd17 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd18 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd19 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd20 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd21 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd22 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd23 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd24 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd25 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd26 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd27 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd28 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd29 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd30 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd31 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
+xcd32 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 
 * blocks
 xlo lo_in lo vdd_f vss lo_input

@@ -98,3 +98,39 @@ def test_command_fails_on_a_missing_waveform(tmp_path, capsys):
     with pytest.raises(SystemExit) as stop:
         measure.main(["sideband", str(tmp_path)])
     assert "sideband.txt" in str(stop.value)
+
+
+def write_codes_run(folder, dead_code):
+    """A codes run whose code k has gate pulses of 40 + 15k ps, and none at dead_code (which keeps a residue)."""
+    time = np.arange(0, 200.002e-9, 2e-12)
+    gate_a = np.full_like(time, 1.2)
+    out = np.zeros_like(time)
+    for code in range(8):
+        inside = (time >= 40e-9 + 20e-9 * code) & (time < 60e-9 + 20e-9 * code)
+        amplitude = 1e-12 if code == dead_code else 0.01 * (code + 1)
+        out[inside] = amplitude * np.cos(2 * np.pi * 2.4e9 * time[inside])
+        if code != dead_code:
+            gate_a[inside] = gate_wave(time[inside], 0.1e-9, 40e-12 + 15e-12 * code)
+    gate_b = np.roll(gate_a, int(PERIOD / 2 / 2e-12))
+    rows = np.column_stack([time, out, np.full_like(time, 0.2), gate_a, gate_b])
+    header = "time out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)"
+    np.savetxt(folder / "codes.txt", rows, header=header, comments="")
+    table = np.linspace(0, 1.4, 281)
+    conductance = np.clip(0.45 - table, 0, None) / 0.45 * 0.01
+    np.savetxt(folder / "codes_switch.txt", np.column_stack([table, conductance, conductance, conductance]), header="v-sweep g_mid g_hi g_lo", comments="")
+
+
+def test_codes_span_from_live_codes(tmp_path, capsys):
+    write_codes_run(tmp_path, dead_code=None)
+    measure.codes(tmp_path)
+    printed = capsys.readouterr().out
+    assert "dead_codes = 0" in printed
+    assert f"cg3_span_db = {20 * np.log10(8):.6g}" in printed
+
+
+def test_codes_without_span_when_a_code_is_dead(tmp_path, capsys):
+    write_codes_run(tmp_path, dead_code=0)
+    measure.codes(tmp_path)
+    printed = capsys.readouterr().out
+    assert "dead_codes = 1" in printed
+    assert "cg3_span_db" not in printed and "cg3_step_min_db" not in printed
