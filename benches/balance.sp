@@ -7,9 +7,10 @@ vsupply vdd 0 {vdd}
 vlo lo_src 0 sin(0 0.4 800meg)
 rlo lo_src lo_in 50
 
-* baseband at vcm until 60 ns, then +/-100 mV with a 1 ns edge, 50 ohm per pin
-vbbp bb_src_p 0 pwl(0 {vcm} 60n {vcm} 61n {vcm+0.1})
-vbbn bb_src_n 0 pwl(0 {vcm} 60n {vcm} 61n {vcm-0.1})
+* baseband at vcm until 160 ns, then +/-100 mV with a 1 ns edge, 50 ohm per pin.
+* The windows start at 150 ns because vdd_f settles with a 36 ns time constant after the LO starts.
+vbbp bb_src_p 0 pwl(0 {vcm} 160n {vcm} 161n {vcm+0.1})
+vbbn bb_src_n 0 pwl(0 {vcm} 160n {vcm} 161n {vcm-0.1})
 rbbp bb_src_p bb_p 50
 rbbn bb_src_n bb_n 50
 
@@ -26,7 +27,7 @@ xpa out_p out_n pa_input
 set wr_singlescale
 set wr_vecnames
 save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)
-tran 2p 80n 0 4p
+tran 2p 180n 0 4p
 let out_diff = v(out_p) - v(out_n)
 let bb_diff = v(bb_p) - v(bb_n)
 wrdata balance.txt out_diff bb_diff v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)

@@ -13,11 +13,11 @@ vbbn bb_src_n 0 {vcm-0.1}
 rbbp bb_src_p bb_p 50
 rbbn bb_src_n bb_n 50
 
-* code k holds from 40+20k ns for 20 ns and is measured over its last 10 ns;
-* 100 ps edges through 1 kohm, as from a CMOS register
-vc0 code_src0 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd} 120n {vdd} 120.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
-vc1 code_src1 0 pwl(0 0 80n 0 80.1n {vdd} 120n {vdd} 120.1n 0 160n 0 160.1n {vdd})
-vc2 code_src2 0 pwl(0 0 120n 0 120.1n {vdd})
+* code k holds from 130+20k ns for 20 ns and is measured over its last 10 ns, after vdd_f has settled
+* (36 ns time constant); 100 ps edges through 1 kohm, as from a CMOS register
+vc0 code_src0 0 pwl(0 0 150n 0 150.1n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd} 210n {vdd} 210.1n 0 230n 0 230.1n {vdd} 250n {vdd} 250.1n 0 270n 0 270.1n {vdd})
+vc1 code_src1 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0 250n 0 250.1n {vdd})
+vc2 code_src2 0 pwl(0 0 210n 0 210.1n {vdd})
 rcode0 code_src0 code0 1k
 rcode1 code_src1 code1 1k
 rcode2 code_src2 code2 1k
@@ -47,7 +47,7 @@ let g_lo = i(vrep_dlo)/0.01
 wrdata codes_switch.txt g_mid g_hi g_lo
 
 save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)
-tran 2p 200n 0 4p
+tran 2p 291n 0 4p
 let out_diff = v(out_p) - v(out_n)
 let bb_diff = v(bb_p) - v(bb_n)
 wrdata codes.txt out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)

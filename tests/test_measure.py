@@ -102,11 +102,11 @@ def test_command_fails_on_a_missing_waveform(tmp_path, capsys):
 
 def write_codes_run(folder, dead_code):
     """A codes run whose code k has gate pulses of 40 + 15k ps, and none at dead_code (which keeps a residue)."""
-    time = np.arange(0, 200.002e-9, 2e-12)
+    time = np.arange(0, 300.002e-9, 2e-12)
     gate_a = np.full_like(time, 1.2)
     out = np.zeros_like(time)
     for code in range(8):
-        inside = (time >= 40e-9 + 20e-9 * code) & (time < 60e-9 + 20e-9 * code)
+        inside = (time >= 130e-9 + 20e-9 * code) & (time < 150e-9 + 20e-9 * code)
         amplitude = 1e-12 if code == dead_code else 0.01 * (code + 1)
         out[inside] = amplitude * np.cos(2 * np.pi * 2.4e9 * time[inside])
         if code != dead_code:
@@ -124,8 +124,9 @@ def test_codes_span_from_live_codes(tmp_path, capsys):
     write_codes_run(tmp_path, dead_code=None)
     measure.codes(tmp_path)
     printed = capsys.readouterr().out
-    assert "dead_codes = 0" in printed
-    assert f"cg3_span_db = {20 * np.log10(8):.6g}" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert figures["dead_codes"] == "0"
+    assert float(figures["cg3_span_db"]) == pytest.approx(20 * np.log10(8), abs=0.02)
 
 
 def test_codes_without_span_when_a_code_is_dead(tmp_path, capsys):

@@ -15,6 +15,9 @@ PERIOD = 1 / tones.LO_FREQUENCY
 # its 3fLO tone is numerical residue, and a span or step taken from it would pass for the wrong reason.
 DEAD_CONDUCTION = 0.005
 
+# the codes bench holds each code for 20 ns from here on and measures its last 10 ns
+CODES_START = 140e-9
+
 
 def crossings(time, values, level, rising):
     """Times at which the waveform crosses level upwards (rising) or downwards, interpolated linearly."""
@@ -125,12 +128,12 @@ def switch_table(folder):
 
 def codes(folder):
     table = switch_table(folder)
-    time, columns = tones.read_wave(folder / "codes.txt", 50e-9, 200e-9)
+    time, columns = tones.read_wave(folder / "codes.txt", CODES_START, CODES_START + 150e-9)
     out, baseband = columns["out_diff"], columns["bb_diff"]
     gate_a, gate_b = columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"]
     gains, shares = [], []
     for code in range(8):
-        start, stop = 50e-9 + 20e-9 * code, 60e-9 + 20e-9 * code
+        start, stop = CODES_START + 20e-9 * code, CODES_START + 10e-9 + 20e-9 * code
         dc_input = tones.average(time, baseband, start, stop)
         gains.append(db(tones.third_harmonic_gain(time, out, dc_input, start, stop)))
         shares.append(conduction(time, gate_a, table["gate"], table["mid"], start, stop))
@@ -152,17 +155,18 @@ def codes(folder):
 
 
 def balance(folder):
-    time, columns = tones.read_wave(folder / "balance.txt", 50e-9, 80e-9)
+    common, dc = (150e-9, 160e-9), (170e-9, 180e-9)
+    time, columns = tones.read_wave(folder / "balance.txt", common[0], dc[1])
     out, baseband = columns["out_diff"], columns["bb_diff"]
-    dc_input = tones.average(time, baseband, 70e-9, 80e-9)
-    cg3 = tones.third_harmonic_gain(time, out, dc_input, 70e-9, 80e-9)
-    third = abs(tones.tone(time, out, tones.CARRIER, 70e-9, 80e-9))
-    second = abs(tones.tone(time, out, 2 * tones.LO_FREQUENCY, 70e-9, 80e-9))
-    show("carrier_dbc", tones.carrier_dbc(time, out, cg3, 50e-9, 60e-9))
+    dc_input = tones.average(time, baseband, *dc)
+    cg3 = tones.third_harmonic_gain(time, out, dc_input, *dc)
+    third = abs(tones.tone(time, out, tones.CARRIER, *dc))
+    second = abs(tones.tone(time, out, 2 * tones.LO_FREQUENCY, *dc))
+    show("carrier_dbc", tones.carrier_dbc(time, out, cg3, *common))
     show("lo2_db", db(second / third))
     show("cg3_db", db(cg3))
-    show("lo_duty_pct", 100 * duty(time, columns["v(xdut.lo)"], 50e-9, 80e-9))
-    width_a, width_b, offset = timing(time, columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"], 50e-9, 80e-9)
+    show("lo_duty_pct", 100 * duty(time, columns["v(xdut.lo)"], common[0], dc[1]))
+    width_a, width_b, offset = timing(time, columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"], common[0], dc[1])
     show("offset_ps", offset * 1e12)
     show("width_difference_ps", (width_a - width_b) * 1e12)
 

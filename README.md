@@ -18,7 +18,7 @@ the tank is not shorted.
 ## Block diagram
 
 ```
-            vdd ──[rppd 29.5 Ω]──┬── vdd_f (MOS decoupling 494 pF) ── supply of every block
+            vdd ──[rppd 29.5 Ω]──┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
                                  │
  lo_in ─► lo_input ─lo─► angle_gen ─pa_n,pb_n─► driver ─da,db─► mixer_core ─► out_p, out_n ─► PA input
  (800 MHz  (Cc, self-biased   ▲ code2..0    (3 inverters     (last inverter,      (8 nH, 545 fF,
@@ -31,7 +31,7 @@ the tank is not shorted.
 | block | source | contents |
 |---|---|---|
 | lo_input | xschem/lo_input.sch, lo_input_core.sch | MIM coupling capacitor, inverter self-biased by an rppd feedback resistor, second inverter of the same P/N ratio |
-| angle_gen | xschem/angle_gen.sch | current-starved delay fed from vdd_f through rppd, 3-bit code, balanced true and complement splitters, two identical NAND2 pulse gates |
+| angle_gen | xschem/angle_gen.sch | current-starved delay (bias from an rppd resistor to vdd_f and a threshold-referenced rppd loop), 3-bit code bank, a lead path that copies the fixed delay, balanced true and complement splitters, two identical NAND2 pulse gates |
 | driver | xschem/driver.sch | two matched chains of three inverters, taper of about 3 |
 | mixer_core | xschem/mixer_core.sch | last inverter of each chain, four 32 µm PMOS switches, four 1 µm by 4 µm NMOS feet |
 | upmix | spice/upmix.spice | top level, vdd_f filter, estimated wire loads |
@@ -48,7 +48,34 @@ the tank is not shorted.
 
 ## Results
 
-RESULTS_TABLE
+All figures below are schematic simulations (xschem leaves netlisted by `make`, kit models,
+estimated wire loads) from `signoff run signoff/upmix.toml`, the run that CI makes. The
+balance rows are the worst of 20 fixed-seed mismatch samples at tt. Nothing is extracted yet.
+
+| figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| conversion gain, 2.41 GHz sideband (sideband.cg_db) | at least -18 dB | -10.2 dB | -10.7 dB | -10.6 dB | -10.0 dB |
+| power, vdd and baseband pins (sideband.power_mw) | at most 5 mW at tt | 1.24 mW | 0.90 mW | 0.90 mW | 1.81 mW |
+| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db) | at least 12 dB | 12.8 dB | no value (codes 0, 1 dead) | no value (codes 0, 1 dead) | 3.6 dB |
+| smallest cg3 step between codes (codes.cg3_step_min_db) | at least 0 dB | 0.24 dB | no value | no value | 0.25 dB |
+| best-code effective duty (codes.duty_best) | at most 1/6 at ss | 0.120 | 0.157 | 0.168 | 0.092 |
+| carrier at 3fLO, worst sample (balance.carrier_dbc) | at most -30 dBc | -32.5 dBc | | | |
+| 2fLO over 3fLO, worst sample (balance.lo2_db) | at most -35 dB | -31.1 dB | | | |
+| ripple spur at 2.41 GHz ± 35 MHz (ripple.spur_dbc) | at most -30 dBc | -39.7 dBc | -33.8 dBc | -31.2 dBc | -44.9 dBc |
+| LO path delay change at the vdd pin (ripple.path_ps_per_mv) | budget 0.25 ps/mV | 0.085 | 0.163 | 0.202 | 0.051 |
+| start-up after the supply ramp (startup.startup_ns) | at most 50 ns | 8.8 ns | 11.4 ns | 11.4 ns | 6.3 ns |
+| lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 79.1° | 79.9° | 79.4° | 79.3° |
+| model against transistors (codes.model_error_db) | at most 1 dB | model not built yet | | | |
+
+Reported, not bound (sideband bench, tt): the lower sideband at 2.39 GHz is -10.2 dB, as a
+double-sideband mixer gives, and the fLO ± fBB products sit 24 dB below the sideband. The carrier
+stretch goal of -40 dBc is missed (-32.5 dBc worst sample).
+
+The open rows, with their reasons, are in `signoff/pending`. In short: the driver chain does not
+pass pulses narrower than about 100 ps, so codes 0 and 1 do not reach the switches at the slow
+corners, the code span is small at ff_cold and the best-code duty sits just above one-sixth at
+ss_cold. The A/B width difference under mismatch is too large for the 2fLO row. The Fourier
+model, the mixer_core layout and the planted faults are not built yet.
 
 ## Running it
 
