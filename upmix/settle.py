@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import crossings
+
 PERIOD = 1 / 800e6
 RAMP_END = 10e-9
 DUTY_TOLERANCE = 0.01
@@ -46,15 +48,6 @@ def read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN)):
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
         raise SettleError(f"{path}: the data hold a value that is not finite, or time does not increase")
     return data[:, 0], {name: data[:, header.index(name)] for name in names}
-
-
-def crossings(time, values, level, rising):
-    """Times at which the waveform crosses level upwards (rising) or downwards, interpolated linearly."""
-    above = values > level
-    index = np.flatnonzero(above[1:] != above[:-1])
-    index = index[above[index + 1] == rising]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def periods(time, square, level):
