@@ -116,7 +116,21 @@ its full-on value, with the conductance table taken from replica switches in the
 
 ## Run cost
 
-RUN_COST
+CPU time of each bench at tt, measured with `/usr/bin/time` around
+`signoff sim signoff/upmix.toml BENCH --corner tt` (user plus system time of signoff, ngspice
+and the post script, on this 8-core machine):
+
+| bench | simulated | CPU time at tt |
+|---|---|---|
+| sideband | 250 ns, whole circuit | 112 s |
+| codes | 291 ns, whole circuit, plus the replica switch sweep | 134 s |
+| ripple | 250 ns, whole circuit | 117 s |
+| balance | 180 ns a sample, 20 samples | 1749 s (87 s a sample) |
+| startup | 100 ns, lo_input and angle_gen | 93 s |
+| loop | two .ac sweeps | 1.5 s |
+
+The other three corners add the same again for every bench but balance, which runs at tt only,
+so a whole sign-off takes about 60 CPU minutes.
 
 ## Documents
 
