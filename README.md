@@ -71,6 +71,15 @@ Reported, not bound (sideband bench, tt): the lower sideband at 2.39 GHz is -10.
 double-sideband mixer gives, and the fLO ± fBB products sit 24 dB below the sideband. The carrier
 stretch goal of -40 dBc is missed (-32.5 dBc worst sample).
 
+![Output spectrum](doc/sideband_spectrum.png)
+
+![Codes](doc/codes.png)
+
+The two plots are made by `python3 -m upmix.plots build/signoff/upmix/spec doc` from the same
+CI run. The skirt around the two sidebands comes from vdd_f still settling inside the window
+(doc/notes/vdd-filter-settling.md), and it also sets the reported 2.40 GHz product of the sine
+run (-42.6 dBc at tt).
+
 The open rows, with their reasons, are in `signoff/pending`. In short: the driver chain does not
 pass pulses narrower than about 100 ps, so codes 0 and 1 do not reach the switches at the slow
 corners, the code span is small at ff_cold and the best-code duty sits just above one-sixth at
@@ -106,7 +115,7 @@ the sign-off. While working, one bench at one corner is run with
 | ripple | sideband run with 10 mV at 35 MHz on vdd | spur_dbc, path_ps_per_mv |
 | startup | lo_input with its load, supply ramped from 0 in 10 ns | startup_ns |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
-| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | pulse widths and A/B offset per code |
+| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | pulse widths and A/B offset per code (a block bench for `signoff sim`; no row uses it, so `signoff run` skips it) |
 
 Tones are measured by `upmix/tones.py`, a coherent single-bin DFT on the non-uniform ngspice
 time grid. The bench figures are computed by `upmix/measure.py` and `upmix/settle.py`. The
@@ -130,7 +139,8 @@ and the post script, on this 8-core machine):
 | loop | two .ac sweeps | 1.5 s |
 
 The other three corners add the same again for every bench but balance, which runs at tt only,
-so a whole sign-off takes about 60 CPU minutes.
+so a whole sign-off takes about 60 CPU minutes. The final CI run (`.ci/run` in a clean clone
+with an empty HOME, 8 cores) took 458 s of wall time, of which the spec check was 445 s.
 
 ## Documents
 
