@@ -77,7 +77,7 @@ stretch goal of -40 dBc is missed (-32.5 dBc worst sample).
 
 The two plots are made by `python3 -m upmix.plots build/signoff/upmix/spec doc` from the same
 CI run. The skirt around the two sidebands comes from vdd_f still settling inside the window
-(doc/notes/vdd-filter-settling.md), and it also sets the reported 2.40 GHz product of the sine
+(see the note "vdd_f settling inside the measurement windows"), and it also sets the reported 2.40 GHz product of the sine
 run (-42.6 dBc at tt).
 
 The open rows, with their reasons, are in `signoff/pending`. In short: the driver chain does not

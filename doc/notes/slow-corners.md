@@ -22,8 +22,8 @@ of the whole IP must budget.
 
 At ss_hot and ss_cold codes 0 and 1 do not reach the switches at all, because the driver chain
 swallows pulses under about 100 ps at pa_n and the slow corners make that minimum wider (see
-dead-narrow-codes.md). Code 2 is the narrowest code that conducts there (effective conduction
-of 0.023 at ss_hot and 0.047 at ss_cold). The best-code duty reads 0.157 at ss_hot and 0.169 at
-ss_cold, against at most one-sixth. Moving the whole code range down would free the slow-corner
+the note "Narrow codes did not reach the switches"). Code 2 is the narrowest code that conducts
+there (effective conduction of 0.027 at ss_hot and 0.052 at ss_cold in the CI run). The best-code
+duty reads 0.157 at ss_hot and 0.168 at ss_cold, against at most one-sixth. Moving the whole code range down would free the slow-corner
 duty but kill more codes at tt, so no change of the code bank alone meets both. Both rows stand
 in signoff/pending until the driver passes narrower pulses.

@@ -16,4 +16,4 @@ on. The sideband and ripple benches keep the specification's 50 ns discard and 2
 so their reported carrier and fLO products still carry some of the drift at the slow corners;
 the conversion gain moved by less than 0.1 dB. With vdd_f settled, every code still conducts at
 tt (code 0 at an effective conduction of 0.022, span 12.8 dB), but with little margin over the
-driver's minimum pulse (see dead-narrow-codes.md).
+driver's minimum pulse (see the note "Narrow codes did not reach the switches").
