@@ -76,8 +76,8 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        order in the mismatch of the eight core devices. Minimum-length feet give -36 to
        -33 dBc for the worst of 20 samples.
      - moderate
-     - The feet are 1 um by 4 um (4 um² of gate) and weak, so the outputs stay near the
-       baseband common mode between pulses.
+     - The feet are 1 um by 4 um (4 um² of gate), far weaker than the switches, so the
+       common mode they pull on each output is small.
      - Runs now: the balance bench with 20 samples, carrier and carrier_stretch rows. The
        worst sample reads -32.5 dBc, which meets the carrier row but not the -40 dBc stretch.
    * - R8
