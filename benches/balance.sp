@@ -26,10 +26,10 @@ xpa out_p out_n pa_input
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)
+save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)
 tran 2p 180n 0 4p
 let out_diff = v(out_p) - v(out_n)
 let bb_diff = v(bb_p) - v(bb_n)
-wrdata balance.txt out_diff bb_diff v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)
+wrdata balance.txt out_diff bb_diff v(xdut.lo) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)
 .endc
 .end

@@ -25,9 +25,9 @@ xpa out_p out_n pa_input
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)
+save v(out_p) v(out_n) v(xdut.xcore.ga_n)
 tran 2p 250n 0 4p
 let out_diff = v(out_p) - v(out_n)
-wrdata ripple.txt out_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(lo_src)
+wrdata ripple.txt out_diff v(xdut.xcore.ga_n)
 .endc
 .end
