@@ -140,7 +140,7 @@ and the post script, on this 8-core machine):
 
 The other three corners add the same again for every bench but balance, which runs at tt only,
 so a whole sign-off takes about 60 CPU minutes. The final CI run (`.ci/run` in a clean clone
-with an empty HOME, 8 cores) took 458 s of wall time, of which the spec check was 445 s.
+with an empty HOME, 8 cores) took 473 s of wall time, of which the spec check was 463 s.
 
 ## Documents
 
