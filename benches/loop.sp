@@ -13,11 +13,11 @@ rsource_open open_in 0 50
 vprobe gate feedback dc 0 ac 1
 iprobe 0 gate dc 0 ac 0
 
-* two kit inverters stand in for the input of angle_gen
-xmnload1 load1 open_lo 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmpload1 load1 open_lo vdd_f vdd_f sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xmnload2 load2 open_lo 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xmpload2 load2 open_lo vdd_f vdd_f sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+* the splitter input of angle_gen: two inverters
+xmnload1 load1 open_lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmpload1 load1 open_lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xmnload2 load2 open_lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmpload2 load2 open_lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 .control
 * voltage injection, then current injection

@@ -7,13 +7,11 @@ rsource source lo_in 50
 
 xdut lo_in lo vdd_f 0 lo_input
 
-* its load: angle_gen at code 7, the code pins on the same ramping supply
-rcode2 vdd_f code2 1k
-rcode1 vdd_f code1 1k
-rcode0 vdd_f code0 1k
-xload lo code2 code1 code0 pa_n pb_n vdd_f 0 angle_gen
-cpa pa_n 0 3f
-cpb pb_n 0 3f
+* its load: the splitter input of angle_gen, two inverters on the same ramping supply
+xmnload1 load1 lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmpload1 load1 lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+xmnload2 load2 lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmpload2 load2 lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 * upmix.settle reads startup.txt and prints startup_ns
 .control

@@ -1,0 +1,99 @@
+# LO duty follows the MOS skew
+
+The settled duty of lo moves with the P/N skew of the kit. We ran lo_input from the schematic
+(build/lo_input.spice) into the splitter input of angle_gen (two inverters, PMOS 4 um in two
+fingers and NMOS 2 um, 0.13 um) with the 400 mV sine from 50 ohm, a 150 ns transient at 1 ps
+step, and took the duty at vdd/2 over the last 40 LO periods:
+
+| corner | duty (%) | lo rising delay (ps) | lo falling delay (ps) |
+|---|---|---|---|
+| tt, 1.20 V, 27 C | 49.93 | 72.4 | 71.7 |
+| sf, 1.20 V, 27 C | 49.06 | 77.2 | 64.7 |
+| fs, 1.20 V, 27 C | 50.86 | 67.5 | 78.8 |
+
+The startup and loop benches with the same load (`signoff sim signoff/upmix.toml startup` and
+`loop`, schematic) still pass at the four sign-off corners:
+
+| corner | startup_ns | settled duty (%) | loop phase margin (deg) |
+|---|---|---|---|
+| tt | 8.83 | 49.93 | 83.9 |
+| ss_hot | 11.38 | 50.13 | 83.9 |
+| ss_cold | 11.40 | 50.17 | 81.3 |
+| ff_cold | 6.30 | 49.85 | 83.6 |
+
+## Cause
+
+The feedback resistor holds the gate at the average of o1, and that average is the duty of o1
+times vdd, not the trip point of either inverter. When the skew moves the trip point, the sine
+at the gate is no longer centred on it. The loop only halves the error, because its gain with
+the LO running is vdd/(pi A), about 1.1 for the 350 mV that reaches the gate. At sf the result
+is a rising lo edge 12.5 ps later than the falling one, which is the 0.94 % duty error.
+
+The area duty of o1 does not predict the duty of lo. It is 0.04 % from the lo duty at sf but
+0.5 % at tt and 1.1 % at fs, because the edges of o1 change shape with the skew. Any correction
+therefore has to sense lo itself.
+
+## Duty loop tried
+
+We added a second loop in a scratch netlist: lo is filtered by two rppd/MIM sections, a
+differential pair (NMOS 4/2 um, PMOS mirror 2/2 um, 5 uA tail from an rppd reference) compares
+it with vdd/2 from an rppd divider, and its output drives the gate of a PMOS (2/2 um) that
+sources current into the gate node against a fixed 2.5 uA NMOS sink. The trim PMOS matches the
+mirror diode, so no correction is needed when the output sits at the diode voltage. The loop
+can be opened between the amplifier output and the trim gate, like fb and in.
+
+```
+.subckt lo_duty lo in ctl trim vdd vss
+XRS lo sense vss rppd w=0.5e-6 l=13e-6 m=1 b=1
+XCS1 sense vss cap_cmim w=7e-6 l=7e-6 m=1
+XRS2 sense avg vss rppd w=0.5e-6 l=13e-6 m=1 b=1
+XCS avg vss cap_cmim w=7e-6 l=7e-6 m=1
+XRD1 vdd ref vss rppd w=0.5e-6 l=50e-6 m=1 b=4
+XRD2 ref vss vss rppd w=0.5e-6 l=50e-6 m=1 b=4
+XCR ref vss cap_cmim w=7e-6 l=7e-6 m=1
+XRB vdd bn vss rppd w=0.5e-6 l=50e-6 m=1 b=4
+XMN5 bn bn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMN6 tail bn vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
+XMN7 in bn vss vss sg13_lv_nmos w=1u l=2u ng=1 m=1
+XMN3 dn avg tail vss sg13_lv_nmos w=4u l=2u ng=2 m=1
+XMN4 ctl ref tail vss sg13_lv_nmos w=4u l=2u ng=2 m=1
+XMP3 dn dn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+XMP4 ctl dn vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+XCI ctl dn cap_cmim w=50e-6 l=50e-6 m=1
+XMP6 in trim vdd vdd sg13_lv_pmos w=2u l=2u ng=1 m=1
+.ends
+```
+
+It does not work yet, for two reasons.
+
+- We estimate that the loop has about ten times more gain without the LO than with it (43 dB
+  at DC in the loop bench). With no LO the inverters
+  sit at their trip points and the second inverter adds its small-signal gain, while with the LO
+  running the gate offset only moves the duty by about 1.1 V/V. With a single 7 um MIM capacitor
+  on the amplifier output the loop settles in about 20 ns with the LO running (sf 49.83 %,
+  tt 50.07 %), but the loop bench, which has no LO, reads -42 degrees of phase margin at 77 MHz.
+  With the 50 um capacitor above it reads 65 degrees at 5.2 MHz at tt, and the loop with the LO
+  running then drifts for more than 500 ns (sf 49.48 %, fs 50.57 % at 600 ns, tt 50.01 %).
+- The average of lo settled 2.6 mV below vdd/2 at tt with the small capacitor, far more than
+  the amplifier gain explains. We think the mirror rectifies the LO ripple left on the filtered
+  lo. The area duty of lo also differs from its duty at the vdd/2 crossings, by 0.02 % to 0.3 %
+  in these runs, so an average sense needs a trimmed reference or a sense at the crossings.
+
+These figures are from the listing above in transients of the whole stage with the splitter
+load (150 ns for the small capacitor, 600 ns for the large one) and from a copy of the loop
+bench with the new break, at tt, sf and fs only. The other corners, the supply sensitivity and
+the current of the candidate were not run. It added about 40 uA at tt.
+
+## Next step
+
+A correction that works has to have the same loop gain with and without the LO, or no loop at
+all. Two routes look worth a try. One senses the duty with a switched integrator clocked by lo,
+so that the loop gain no longer depends on the inverter gains. The other takes the duty out in
+the splitter, by starting pulses A and B from edges of the same polarity, as the design review
+suggests (Review of the first circuit, C7). Until then lo_input is unchanged and the row stays
+open.
+
+## Benches
+
+The startup and loop benches now load lo with the splitter input of angle_gen (two inverters as
+above), so they no longer depend on the ports of angle_gen.
