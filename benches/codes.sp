@@ -40,7 +40,7 @@ xrep_lo rep_d_lo rep_g rep_s_lo vdd sg13_lv_pmos w=32u l=0.13u ng=8
 .control
 set wr_singlescale
 set wr_vecnames
-dc vrep_gate 0 1.4 0.005
+dc vrep_gate -0.3 1.7 0.005
 let g_mid = i(vrep_dmid)/0.01
 let g_hi = i(vrep_dhi)/0.01
 let g_lo = i(vrep_dlo)/0.01

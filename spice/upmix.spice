@@ -3,9 +3,9 @@
 .subckt upmix lo_in bb_p bb_n code2 code1 code0 out_p out_n vdd vss
 
 * vdd_f supply filter
-* 29.5 ohm keeps the drop under 40 mV at the 1.3 mA of ff_cold. With 32 x 38 pF the RC is 36 ns,
-* which takes a 35 MHz ripple down by about 18 dB, because the LO path moves by 0.5 ps/mV at ss_cold
-xrfilt vdd vdd_f vss rppd w=20u l=2u b=0
+* 17.4 ohm keeps the drop under 40 mV at the 2.1 mA of ff_cold. With 32 x 38 pF the RC is 21 ns,
+* which takes a 35 MHz ripple down by about 13 dB
+xrfilt vdd vdd_f vss rppd w=32u l=2u b=0
 xcd1 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd2 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd3 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
@@ -41,16 +41,20 @@ xcd32 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 
 * blocks
 xlo lo_in lo vdd_f vss lo_input
-xangle lo code2 code1 code0 pa_n pb_n vdd_f vss angle_gen
-xdrive pa_n pb_n da db vdd_f vss driver
-xcore da db bb_p bb_n out_p out_n vdd_f vss mixer_core
+xangle lo code2 code1 code0 lo_t lo_c lo_tdn lo_cdn vdd_f vss angle_gen
+xdrive lo_t lo_c lo_tdn lo_cdn t c tdn cdn vdd_f vss driver
+xcore t tdn c cdn bb_p bb_n out_p out_n vdd_f vss mixer_core
 
 * estimated wire loads, ideal capacitors standing in for routing that is not drawn
 cw_lo lo vss 4f
-cw_pa pa_n vss 3f
-cw_pb pb_n vss 3f
-cw_da da vss 8f
-cw_db db vss 8f
+cw_lot lo_t vss 3f
+cw_loc lo_c vss 3f
+cw_lotdn lo_tdn vss 3f
+cw_locdn lo_cdn vss 3f
+cw_t t vss 8f
+cw_c c vss 8f
+cw_tdn tdn vss 8f
+cw_cdn cdn vss 8f
 cw_outp out_p vss 6f
 cw_outn out_n vss 6f
 cw_bbp bb_p vss 10f

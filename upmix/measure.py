@@ -171,6 +171,35 @@ def balance(folder):
     show("width_difference_ps", (width_a - width_b) * 1e12)
 
 
+def overlaps(time, lead, line, start, stop):
+    """Time from each rising edge of a lead square to the next falling edge of its delayed complement."""
+    time_window, lead = window(time, lead, start, stop)
+    _, line = window(time, line, start, stop)
+    rises = crossings(time_window, lead, midswing(lead), rising=True)
+    falls = crossings(time_window, line, midswing(line), rising=False)
+    widths = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not widths:
+        raise ToneError(f"no overlap between {start:g} s and {stop:g} s")
+    return rises, np.array(widths)
+
+
+def angle_gen_widths(folder):
+    time, columns = tones.read_wave(folder / "widths.txt", 10e-9, 90e-9,
+                                    names=["v(lo)", "v(lo_t)", "v(lo_c)", "v(lo_tdn)", "v(lo_cdn)", "i(vdut)"])
+    for code in range(8):
+        start = 10e-9 + 10e-9 * code
+        late = (start + 6e-9, start + 10e-9)
+        rises_a, width_a = overlaps(time, columns["v(lo_t)"], columns["v(lo_tdn)"], *late)
+        rises_b, width_b = overlaps(time, columns["v(lo_c)"], columns["v(lo_cdn)"], *late)
+        offset = np.mean([(b - rises_a[rises_a < b][-1]) - PERIOD / 2 for b in rises_b if np.any(rises_a < b)])
+        _, early = overlaps(time, columns["v(lo_t)"], columns["v(lo_tdn)"], start + 2e-9, start + 3e-9)
+        show(f"width_a_ps_{code}", 1e12 * np.mean(width_a))
+        show(f"width_b_ps_{code}", 1e12 * np.mean(width_b))
+        show(f"offset_ps_{code}", 1e12 * offset)
+        show(f"settle_ps_{code}", 1e12 * (np.mean(early) - np.mean(width_a)))
+        show(f"idd_ua_{code}", -1e6 * tones.average(time, columns["i(vdut)"], *late))
+
+
 def ripple(folder):
     time, columns = tones.read_wave(folder / "ripple.txt", 50e-9, 250e-9)
     show("spur_dbc", tones.spur_dbc(time, columns["out_diff"], 50e-9, 250e-9))
@@ -178,7 +207,8 @@ def ripple(folder):
     show("path_ps_per_mv", modulation(starts, tones.RIPPLE_FREQUENCY) * 1e12 / 10)
 
 
-BENCHES = {"sideband": sideband, "codes": codes, "balance": balance, "ripple": ripple}
+BENCHES = {"sideband": sideband, "codes": codes, "balance": balance, "ripple": ripple,
+           "angle_gen_widths": angle_gen_widths}
 
 
 def main(arguments):

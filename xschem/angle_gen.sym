@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 170 {}
-T {@symname} -60 175 0 0 0.3 0.3 {}
+B 4 -100 -10 100 140 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -100 -35 0 0 0.2 0.2 {}
 L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=lo dir=in}
@@ -23,14 +23,20 @@ L 4 -120 70 -100 70 {}
 B 5 -122.5 67.5 -117.5 72.5 {name=code0 dir=in}
 T {code0} -95 64 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
-B 5 117.5 7.5 122.5 12.5 {name=pa_n dir=out}
-T {pa_n} 95 4 0 1 0.2 0.2 {}
+B 5 117.5 7.5 122.5 12.5 {name=lo_t dir=out}
+T {lo_t} 95 4 0 1 0.2 0.2 {}
 L 4 100 30 120 30 {}
-B 5 117.5 27.5 122.5 32.5 {name=pb_n dir=out}
-T {pb_n} 95 24 0 1 0.2 0.2 {}
-L 4 -120 90 -100 90 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=vdd dir=inout}
-T {vdd} -95 84 0 0 0.2 0.2 {}
-L 4 -120 110 -100 110 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=vss dir=inout}
-T {vss} -95 104 0 0 0.2 0.2 {}
+B 5 117.5 27.5 122.5 32.5 {name=lo_c dir=out}
+T {lo_c} 95 24 0 1 0.2 0.2 {}
+L 4 100 50 120 50 {}
+B 5 117.5 47.5 122.5 52.5 {name=lo_tdn dir=out}
+T {lo_tdn} 95 44 0 1 0.2 0.2 {}
+L 4 100 70 120 70 {}
+B 5 117.5 67.5 122.5 72.5 {name=lo_cdn dir=out}
+T {lo_cdn} 95 64 0 1 0.2 0.2 {}
+L 4 100 90 120 90 {}
+B 5 117.5 87.5 122.5 92.5 {name=vdd dir=inout}
+T {vdd} 95 84 0 1 0.2 0.2 {}
+L 4 100 110 120 110 {}
+B 5 117.5 107.5 122.5 112.5 {name=vss dir=inout}
+T {vss} 95 104 0 1 0.2 0.2 {}

@@ -4,77 +4,110 @@ K {}
 V {}
 S {}
 E {}
-T {Two matched tapered chains, A above and B below, drawn as mirror images.} 0 -760 0 0 0.3 0.3 {}
-T {Taper of about 3 per stage from 3 fF at pa_n to the core's last inverter (about 75 fF).} 0 -730 0 0 0.25 0.25 {}
-C {ipin.sym} -100 -560 0 0 {name=p1 lab=pa_n}
-C {ipin.sym} -100 -160 0 0 {name=p2 lab=pb_n}
-C {opin.sym} 900 -560 0 0 {name=p3 lab=da}
-C {opin.sym} 900 -160 0 0 {name=p4 lab=db}
-C {iopin.sym} -100 -680 0 1 {name=p5 lab=vdd}
-C {iopin.sym} -100 -40 0 1 {name=p6 lab=vss}
-N 80 -620 80 -520 {lab=pa_n}
-N 120 -590 120 -550 {lab=a1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -620 0 0 {name=MPA1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -520 0 0 {name=MNA1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -650 0 1 {name=lA1a lab=vdd}
-C {lab_pin.sym} 120 -620 0 1 {name=lA1b lab=vdd}
-C {lab_pin.sym} 120 -490 0 1 {name=lA1c lab=vss}
-C {lab_pin.sym} 120 -520 0 1 {name=lA1d lab=vss}
-C {lab_pin.sym} 80 -620 0 0 {name=lA1e lab=pa_n}
-C {lab_pin.sym} 120 -590 0 1 {name=lA1f lab=a1}
-T {small input load on the NAND of angle_gen} 130 -680 0 0 0.2 0.2 {}
-N 330 -620 330 -520 {lab=a1}
-N 370 -590 370 -550 {lab=a2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -620 0 0 {name=MPA2 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -520 0 0 {name=MNA2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 -650 0 1 {name=lA2a lab=vdd}
-C {lab_pin.sym} 370 -620 0 1 {name=lA2b lab=vdd}
-C {lab_pin.sym} 370 -490 0 1 {name=lA2c lab=vss}
-C {lab_pin.sym} 370 -520 0 1 {name=lA2d lab=vss}
-C {lab_pin.sym} 330 -620 0 0 {name=lA2e lab=a1}
-C {lab_pin.sym} 370 -590 0 1 {name=lA2f lab=a2}
-T {fanout 3} 380 -680 0 0 0.2 0.2 {}
-N 580 -620 580 -520 {lab=a2}
-N 620 -590 620 -550 {lab=da}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -620 0 0 {name=MPA3 l=0.13u w=13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -520 0 0 {name=MNA3 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -650 0 1 {name=lA3a lab=vdd}
-C {lab_pin.sym} 620 -620 0 1 {name=lA3b lab=vdd}
-C {lab_pin.sym} 620 -490 0 1 {name=lA3c lab=vss}
-C {lab_pin.sym} 620 -520 0 1 {name=lA3d lab=vss}
-C {lab_pin.sym} 580 -620 0 0 {name=lA3e lab=a2}
-C {lab_pin.sym} 620 -590 0 1 {name=lA3f lab=da}
-T {fanout 3 into the core's 38u/19u inverter} 630 -680 0 0 0.2 0.2 {}
-N 80 -220 80 -120 {lab=pb_n}
-N 120 -190 120 -150 {lab=b1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -220 0 0 {name=MPB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -120 0 0 {name=MNB1 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 -250 0 1 {name=lB1a lab=vdd}
-C {lab_pin.sym} 120 -220 0 1 {name=lB1b lab=vdd}
-C {lab_pin.sym} 120 -90 0 1 {name=lB1c lab=vss}
-C {lab_pin.sym} 120 -120 0 1 {name=lB1d lab=vss}
-C {lab_pin.sym} 80 -220 0 0 {name=lB1e lab=pb_n}
-C {lab_pin.sym} 120 -190 0 1 {name=lB1f lab=b1}
-T {same as A1} 130 -280 0 0 0.2 0.2 {}
-N 330 -220 330 -120 {lab=b1}
-N 370 -190 370 -150 {lab=b2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 350 -220 0 0 {name=MPB2 l=0.13u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 350 -120 0 0 {name=MNB2 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 370 -250 0 1 {name=lB2a lab=vdd}
-C {lab_pin.sym} 370 -220 0 1 {name=lB2b lab=vdd}
-C {lab_pin.sym} 370 -90 0 1 {name=lB2c lab=vss}
-C {lab_pin.sym} 370 -120 0 1 {name=lB2d lab=vss}
-C {lab_pin.sym} 330 -220 0 0 {name=lB2e lab=b1}
-C {lab_pin.sym} 370 -190 0 1 {name=lB2f lab=b2}
-T {same as A2} 380 -280 0 0 0.2 0.2 {}
-N 580 -220 580 -120 {lab=b2}
-N 620 -190 620 -150 {lab=db}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -220 0 0 {name=MPB3 l=0.13u w=13u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -120 0 0 {name=MNB3 l=0.13u w=6.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -250 0 1 {name=lB3a lab=vdd}
-C {lab_pin.sym} 620 -220 0 1 {name=lB3b lab=vdd}
-C {lab_pin.sym} 620 -90 0 1 {name=lB3c lab=vss}
-C {lab_pin.sym} 620 -120 0 1 {name=lB3d lab=vss}
-C {lab_pin.sym} 580 -220 0 0 {name=lB3e lab=b2}
-C {lab_pin.sym} 620 -190 0 1 {name=lB3f lab=db}
-T {same as A3} 630 -280 0 0 0.2 0.2 {}
+T {Four identical tapered chains, fanout about four, into the NAND2 inputs of the core (about 90 fF each).} -400 -900 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -850 0 0 {name=p1 lab=lo_t}
+C {ipin.sym} -400 -810 0 0 {name=p2 lab=lo_c}
+C {ipin.sym} -400 -770 0 0 {name=p3 lab=lo_tdn}
+C {ipin.sym} -400 -730 0 0 {name=p4 lab=lo_cdn}
+C {opin.sym} -400 -690 0 0 {name=p5 lab=t}
+C {opin.sym} -400 -650 0 0 {name=p6 lab=c}
+C {opin.sym} -400 -610 0 0 {name=p7 lab=tdn}
+C {opin.sym} -400 -570 0 0 {name=p8 lab=cdn}
+C {iopin.sym} -400 -530 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -490 0 0 {name=p10 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=ATP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 1 {name=lATPt lab=vdd}
+C {lab_pin.sym} 20 -670 0 1 {name=lATPu lab=mt}
+C {lab_pin.sym} -20 -700 0 0 {name=lATPg lab=lo_t}
+C {lab_pin.sym} 20 -700 0 1 {name=lATPb lab=vdd}
+T {first stage, a light load on angle_gen} 90 -710 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=ATN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -630 0 1 {name=lATNt lab=mt}
+C {lab_pin.sym} 20 -570 0 1 {name=lATNu lab=vss}
+C {lab_pin.sym} -20 -600 0 0 {name=lATNg lab=lo_t}
+C {lab_pin.sym} 20 -600 0 1 {name=lATNb lab=vss}
+T {same stage} 90 -610 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=BTP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -480 0 1 {name=lBTPt lab=vdd}
+C {lab_pin.sym} 20 -420 0 1 {name=lBTPu lab=t}
+C {lab_pin.sym} -20 -450 0 0 {name=lBTPg lab=mt}
+C {lab_pin.sym} 20 -450 0 1 {name=lBTPb lab=vdd}
+T {16u/8u into about 90 fF: 20 to 25 ps edges} 90 -460 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -350 0 0 {name=BTN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -380 0 1 {name=lBTNt lab=t}
+C {lab_pin.sym} 20 -320 0 1 {name=lBTNu lab=vss}
+C {lab_pin.sym} -20 -350 0 0 {name=lBTNg lab=mt}
+C {lab_pin.sym} 20 -350 0 1 {name=lBTNb lab=vss}
+T {same stage} 90 -360 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -700 0 0 {name=ACP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -730 0 1 {name=lACPt lab=vdd}
+C {lab_pin.sym} 420 -670 0 1 {name=lACPu lab=mc}
+C {lab_pin.sym} 380 -700 0 0 {name=lACPg lab=lo_c}
+C {lab_pin.sym} 420 -700 0 1 {name=lACPb lab=vdd}
+T {as the first chain} 490 -710 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -600 0 0 {name=ACN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -630 0 1 {name=lACNt lab=mc}
+C {lab_pin.sym} 420 -570 0 1 {name=lACNu lab=vss}
+C {lab_pin.sym} 380 -600 0 0 {name=lACNg lab=lo_c}
+C {lab_pin.sym} 420 -600 0 1 {name=lACNb lab=vss}
+T {same stage} 490 -610 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -450 0 0 {name=BCP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -480 0 1 {name=lBCPt lab=vdd}
+C {lab_pin.sym} 420 -420 0 1 {name=lBCPu lab=c}
+C {lab_pin.sym} 380 -450 0 0 {name=lBCPg lab=mc}
+C {lab_pin.sym} 420 -450 0 1 {name=lBCPb lab=vdd}
+T {as the first chain} 490 -460 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -350 0 0 {name=BCN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -380 0 1 {name=lBCNt lab=c}
+C {lab_pin.sym} 420 -320 0 1 {name=lBCNu lab=vss}
+C {lab_pin.sym} 380 -350 0 0 {name=lBCNg lab=mc}
+C {lab_pin.sym} 420 -350 0 1 {name=lBCNb lab=vss}
+T {same stage} 490 -360 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=ATDNP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -730 0 1 {name=lATDNPt lab=vdd}
+C {lab_pin.sym} 820 -670 0 1 {name=lATDNPu lab=mtdn}
+C {lab_pin.sym} 780 -700 0 0 {name=lATDNPg lab=lo_tdn}
+C {lab_pin.sym} 820 -700 0 1 {name=lATDNPb lab=vdd}
+T {as the first chain} 890 -710 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=ATDNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -630 0 1 {name=lATDNNt lab=mtdn}
+C {lab_pin.sym} 820 -570 0 1 {name=lATDNNu lab=vss}
+C {lab_pin.sym} 780 -600 0 0 {name=lATDNNg lab=lo_tdn}
+C {lab_pin.sym} 820 -600 0 1 {name=lATDNNb lab=vss}
+T {same stage} 890 -610 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -450 0 0 {name=BTDNP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -480 0 1 {name=lBTDNPt lab=vdd}
+C {lab_pin.sym} 820 -420 0 1 {name=lBTDNPu lab=tdn}
+C {lab_pin.sym} 780 -450 0 0 {name=lBTDNPg lab=mtdn}
+C {lab_pin.sym} 820 -450 0 1 {name=lBTDNPb lab=vdd}
+T {as the first chain} 890 -460 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -350 0 0 {name=BTDNN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -380 0 1 {name=lBTDNNt lab=tdn}
+C {lab_pin.sym} 820 -320 0 1 {name=lBTDNNu lab=vss}
+C {lab_pin.sym} 780 -350 0 0 {name=lBTDNNg lab=mtdn}
+C {lab_pin.sym} 820 -350 0 1 {name=lBTDNNb lab=vss}
+T {same stage} 890 -360 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=ACDNP l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -730 0 1 {name=lACDNPt lab=vdd}
+C {lab_pin.sym} 1220 -670 0 1 {name=lACDNPu lab=mcdn}
+C {lab_pin.sym} 1180 -700 0 0 {name=lACDNPg lab=lo_cdn}
+C {lab_pin.sym} 1220 -700 0 1 {name=lACDNPb lab=vdd}
+T {as the first chain} 1290 -710 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -600 0 0 {name=ACDNN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -630 0 1 {name=lACDNNt lab=mcdn}
+C {lab_pin.sym} 1220 -570 0 1 {name=lACDNNu lab=vss}
+C {lab_pin.sym} 1180 -600 0 0 {name=lACDNNg lab=lo_cdn}
+C {lab_pin.sym} 1220 -600 0 1 {name=lACDNNb lab=vss}
+T {same stage} 1290 -610 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -450 0 0 {name=BCDNP l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -480 0 1 {name=lBCDNPt lab=vdd}
+C {lab_pin.sym} 1220 -420 0 1 {name=lBCDNPu lab=cdn}
+C {lab_pin.sym} 1180 -450 0 0 {name=lBCDNPg lab=mcdn}
+C {lab_pin.sym} 1220 -450 0 1 {name=lBCDNPb lab=vdd}
+T {as the first chain} 1290 -460 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -350 0 0 {name=BCDNN l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -380 0 1 {name=lBCDNNt lab=cdn}
+C {lab_pin.sym} 1220 -320 0 1 {name=lBCDNNu lab=vss}
+C {lab_pin.sym} 1180 -350 0 0 {name=lBCDNNg lab=mcdn}
+C {lab_pin.sym} 1220 -350 0 1 {name=lBCDNNb lab=vss}
+T {same stage} 1290 -360 0 0 0.16 0.16 {}

@@ -7,24 +7,36 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 90 {}
-T {@symname} -60 95 0 0 0.3 0.3 {}
+B 4 -100 -10 100 140 {}
+T {@symname} -60 145 0 0 0.3 0.3 {}
 T {@name} -100 -35 0 0 0.2 0.2 {}
 L 4 -120 10 -100 10 {}
-B 5 -122.5 7.5 -117.5 12.5 {name=pa_n dir=in}
-T {pa_n} -95 4 0 0 0.2 0.2 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=lo_t dir=in}
+T {lo_t} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=pb_n dir=in}
-T {pb_n} -95 24 0 0 0.2 0.2 {}
-L 4 100 10 120 10 {}
-B 5 117.5 7.5 122.5 12.5 {name=da dir=out}
-T {da} 95 4 0 1 0.2 0.2 {}
-L 4 100 30 120 30 {}
-B 5 117.5 27.5 122.5 32.5 {name=db dir=out}
-T {db} 95 24 0 1 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=lo_c dir=in}
+T {lo_c} -95 24 0 0 0.2 0.2 {}
 L 4 -120 50 -100 50 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=vdd dir=inout}
-T {vdd} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=lo_tdn dir=in}
+T {lo_tdn} -95 44 0 0 0.2 0.2 {}
 L 4 -120 70 -100 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=vss dir=inout}
-T {vss} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=lo_cdn dir=in}
+T {lo_cdn} -95 64 0 0 0.2 0.2 {}
+L 4 100 10 120 10 {}
+B 5 117.5 7.5 122.5 12.5 {name=t dir=out}
+T {t} 95 4 0 1 0.2 0.2 {}
+L 4 100 30 120 30 {}
+B 5 117.5 27.5 122.5 32.5 {name=c dir=out}
+T {c} 95 24 0 1 0.2 0.2 {}
+L 4 100 50 120 50 {}
+B 5 117.5 47.5 122.5 52.5 {name=tdn dir=out}
+T {tdn} 95 44 0 1 0.2 0.2 {}
+L 4 100 70 120 70 {}
+B 5 117.5 67.5 122.5 72.5 {name=cdn dir=out}
+T {cdn} 95 64 0 1 0.2 0.2 {}
+L 4 100 90 120 90 {}
+B 5 117.5 87.5 122.5 92.5 {name=vdd dir=inout}
+T {vdd} 95 84 0 1 0.2 0.2 {}
+L 4 100 110 120 110 {}
+B 5 117.5 107.5 122.5 112.5 {name=vss dir=inout}
+T {vss} 95 104 0 1 0.2 0.2 {}
