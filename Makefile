@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists test check sideband signoff clean
+.PHONY: all setup netlists layout picture test check sideband signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -23,6 +23,23 @@ build/%.spice: xschem/%.sch
 
 # sub-schematics of a leaf
 build/lo_input.spice: xschem/lo_input_core.sch xschem/lo_input_core.sym
+
+# mixer_core layout: Magic runs the script in batch, and a Tcl error there still exits 0
+MAGICRC = $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/mixer_core.gds
+
+build/mixer_core.gds: layout/mixer_core.tcl
+	@mkdir -p build
+	@rm -f $@
+	PDK=$(KIT) magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/mixer_core.magic.log 2>&1
+	@test -s $@ && ! grep -n '^Error' build/mixer_core.magic.log || { cat build/mixer_core.magic.log; rm -f $@; echo "Magic did not draw mixer_core"; exit 1; }
+
+picture: doc/mixer_core_layout.png
+
+doc/mixer_core_layout.png: build/mixer_core.gds layout/render.py
+	$(PYTHON_KLAYOUT) layout/render.py $< $@
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:
