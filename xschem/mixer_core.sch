@@ -30,13 +30,13 @@ C {lab_pin.sym} 420 -730 0 1 {name=lMPA2u lab=ga_n}
 C {lab_pin.sym} 380 -760 0 0 {name=lMPA2g lab=tdn}
 C {lab_pin.sym} 420 -760 0 1 {name=lMPA2b lab=vdd}
 T {same as MPA1} 490 -770 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -640 0 0 {name=MNA1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -640 0 0 {name=MNA1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=lMNA1t lab=ga_n}
 C {lab_pin.sym} 20 -610 0 1 {name=lMNA1u lab=na}
 C {lab_pin.sym} -20 -640 0 0 {name=lMNA1g lab=t}
 C {lab_pin.sym} 20 -640 0 1 {name=lMNA1b lab=vss}
-T {stack of two: 25 ps fall at the switch gates, sets the code-0 depth} 90 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -540 0 0 {name=MNA2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {stack of two: under 35 ps fall at the switch gates at ss_cold on the drawn core} 90 -650 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -540 0 0 {name=MNA2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -570 0 1 {name=lMNA2t lab=na}
 C {lab_pin.sym} 20 -510 0 1 {name=lMNA2u lab=vss}
 C {lab_pin.sym} -20 -540 0 0 {name=lMNA2g lab=tdn}
@@ -55,13 +55,13 @@ C {lab_pin.sym} 1420 -730 0 1 {name=lMPB2u lab=gb_n}
 C {lab_pin.sym} 1380 -760 0 0 {name=lMPB2g lab=cdn}
 C {lab_pin.sym} 1420 -760 0 1 {name=lMPB2b lab=vdd}
 T {as MPA2} 1490 -770 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -640 0 0 {name=MNB1 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -640 0 0 {name=MNB1 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -670 0 1 {name=lMNB1t lab=gb_n}
 C {lab_pin.sym} 1020 -610 0 1 {name=lMNB1u lab=nb}
 C {lab_pin.sym} 980 -640 0 0 {name=lMNB1g lab=c}
 C {lab_pin.sym} 1020 -640 0 1 {name=lMNB1b lab=vss}
 T {as MNA1} 1090 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -540 0 0 {name=MNB2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -540 0 0 {name=MNB2 l=0.13u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -570 0 1 {name=lMNB2t lab=nb}
 C {lab_pin.sym} 1020 -510 0 1 {name=lMNB2u lab=vss}
 C {lab_pin.sym} 980 -540 0 0 {name=lMNB2g lab=cdn}
