@@ -135,12 +135,12 @@ proc nand {sign ypmos in indn out mid} {
     row pmos $ypmos 4.0 0.13 $gates $stripes \
         [list $out [expr {$ypmos + 0.9 * $sign}] vdd [expr {$ypmos - 0.9 * $sign}]]
 
-    # NMOS: 8 + 8 fingers in series, vss at the centre stripe
+    # NMOS: 12 + 12 fingers in series, vss at the centre stripe
     set gates {}
     set stripes {}
-    for {set i 0} {$i < 18} {incr i} {
-        set x [expr {($i - 8.5) * 0.51}]
-        if {$i == 0 || $i == 17} {
+    for {set i 0} {$i < 26} {incr i} {
+        set x [expr {($i - 12.5) * 0.51}]
+        if {$i == 0 || $i == 25} {
             lappend gates [list $x vss $near [expr {$x + ($i ? 0.255 : -0.255)}]]
         } elseif {$i % 4 == 2 || $i % 4 == 3} {
             lappend gates [list $x $in $far]
@@ -148,10 +148,10 @@ proc nand {sign ypmos in indn out mid} {
             lappend gates [list $x $indn $near]
         }
     }
-    for {set j -1} {$j <= 17} {incr j} {
+    for {set j -1} {$j <= 25} {incr j} {
         set net [lindex [list vss $mid $out $mid] [expr {($j + 4) % 4}]]
-        if {$j < 0 || $j > 16} { set net vss }
-        lappend stripes [list [expr {($j - 8) * 0.51}] $net]
+        if {$j < 0 || $j > 24} { set net vss }
+        lappend stripes [list [expr {($j - 12) * 0.51}] $net]
     }
     row nmos $ynmos 4.0 0.13 $gates $stripes \
         [list $out [expr {$ynmos - 1.2 * $sign}] $mid $ynmos vss [expr {$ynmos + 1.2 * $sign}]]
@@ -159,8 +159,8 @@ proc nand {sign ypmos in indn out mid} {
     # Metal2 tracks
     hwire m2 -5.2 5.2 [expr {$ypmos + 0.9 * $sign}] 0.6
     hwire m2 -14.3 14.3 [expr {$ypmos - 0.9 * $sign}] 0.6
-    hwire m2 -5.2 5.2 [expr {$ynmos - 1.2 * $sign}] 0.6
-    hwire m2 -3.72 3.72 $ynmos 0.6
+    hwire m2 -5.4 5.4 [expr {$ynmos - 1.2 * $sign}] 0.6
+    hwire m2 -5.76 5.76 $ynmos 0.6
     hwire m2 -13.3 13.3 [expr {$ynmos + 1.2 * $sign}] 0.6
     foreach x {-14.0 14.0} { via2 $x [expr {$ypmos - 0.9 * $sign}] }
     foreach x {-13.0 13.0} { via2 $x [expr {$ynmos + 1.2 * $sign}] }
@@ -168,8 +168,8 @@ proc nand {sign ypmos in indn out mid} {
     # inputs: in joins between the rows, indn over both rows on Metal3
     strap $near $ypmos 4.0 -2.935 2.935
     strap $far $ypmos 4.0 -2.935 2.935
-    strap $near $ynmos 4.0 -3.955 3.955
-    strap $far $ynmos 4.0 -3.955 3.955
+    strap $near $ynmos 4.0 -5.995 5.995
+    strap $far $ynmos 4.0 -5.995 5.995
     set bus [lsort -real [list [expr {$ypmos + 2.14 * $sign}] [expr {$ynmos - 2.14 * $sign}]]]
     rect m1 -3.955 [lindex $bus 0] 3.955 [lindex $bus 1]
     foreach x {-2.0 2.0} {

@@ -16,7 +16,7 @@ From top to bottom, every row centred on the axis (y of the row centres):
 
 | row | y (um) | contents |
 |---|---|---|
-| NAND A | 6, 11, 14 | PMOS row (t and tdn, 6 + 6 fingers), NMOS row (t over tdn, 8 + 8 fingers), ptap on top |
+| NAND A | 6, 11, 14 | PMOS row (t and tdn, 6 + 6 fingers), NMOS row (t over tdn, 12 + 12 fingers), ptap on top |
 | well tap | 3.2 | ntap of the one NWell shared by NAND A's PMOS and the switches |
 | switches | 0 | MSAP, MSBP left and MSAN, MSBN right, 16 fingers and 2 dummies per side |
 | feet | -4.2 | eight feet in one diffusion, vss on the axis, ptap below |
@@ -25,7 +25,7 @@ From top to bottom, every row centred on the axis (y of the row centres):
 
 Each NAND2 is symmetric about the axis by itself. Its PMOS fingers run t tdn t tdn t tdn | tdn t
 tdn t tdn t, with vdd on the centre stripe, and its NMOS fingers follow the series chain vss, tdn,
-na, t, ga_n, t, na, tdn, vss four times, with vss on the centre stripe. So t, tdn and ga_n each have the
+na, t, ga_n, t, na, tdn, vss six times, with vss on the centre stripe. So t, tdn and ga_n each have the
 same geometry left and right, and they couple to out_p exactly as to out_n.
 
 On each side of the switch row, a gate takes its net from the baseband stripe it shares: a gate
@@ -54,7 +54,8 @@ out_p. We took the one-pitch offset, since the feet are weak compared with the s
 ## Sizes
 
 Every device has the schematic's size, drawn as fingers of 4 um (switches and NAND2s, l = 0.13
-um) or one finger of 2 um by 1 um (feet). No schematic change was needed for the drawing. The
+um) or one finger of 2 um by 1 um (feet). The series NMOS of the NAND2s (MNA1, MNA2, MNB1, MNB2)
+are w=48u ng=12; they were first drawn at w=32u ng=8, which missed core_gate_fall (see below). The
 dummies are shorted, with gate, drain and source on one net, so LVS drops them:
 
 | row | dummies | net |
@@ -64,25 +65,33 @@ dummies are shorted, with gate, drain and source on one net, so LVS drops them:
 | NAND NMOS | 2 | vss |
 | feet | 2 | vss |
 
-The cell is 28.6 um by 33.8 um, 966.68 um2 (signoff's mixer_core.area_um2).
+The cell is 28.6 um by 33.8 um, 966.68 um2 (mixer_core.area_um2 of the run below, from the
+extracted layout). The NAND2 NMOS diffusions are 13.56 um wide and stay inside the supply
+spines, so the wider stacks did not change the area.
 
 ## Results
 
-From `signoff run signoff/mixer_core.toml`, on the extracted layout (Magic, capacitance only):
+From the run of 23 December 2026 (`signoff run signoff/mixer_core.toml`, signoff 1.6c), on the
+extracted layout (Magic, capacitance only):
 
 | check or row | tt | ss_cold | ff_cold |
 |---|---|---|---|
 | DRC | 0 errors | | |
 | LVS | match | | |
-| core_gate_fall, 20-80 % fall of ga_n (at most 35 ps) | 26.2 ps | 36.9 ps | 19.0 ps |
+| core_gate_fall, 20-80 % fall of ga_n (at most 35 ps) | 23.1 ps | 32.7 ps | 16.3 ps |
 | gate_coupling (within 0.3 fF) | 0.0000 fF | | |
 | input_coupling (within 0.3 fF) | 0.0000 fF | | |
 
 The coupling terms are exactly zero because Magic extracts the mirrored geometry identically.
-The row is not blind to asymmetry: moving only the right-hand ga_n trunk from 4.0 to 3.4 um, next
-to the out_n trunk, gave -0.26 fF in a scratch extraction. The extracted wiring of ga_n is 29.0 fF
-and that of gb_n 29.5 fF. The largest parts are to vdd (11.6 fF) and to na (5.6 fF), whose Metal1
-stripes alternate with those of ga_n in the NAND2 rows.
+The row is not blind to asymmetry: on the first drawing, moving only the right-hand ga_n trunk
+from 4.0 to 3.4 um, next to the out_n trunk, gave -0.26 fF in a scratch extraction. The extracted
+wiring of ga_n is 32.0 fF and that of gb_n 32.4 fF. The largest parts are to vdd (11.6 fF and
+10.0 fF) and to na and nb (8.3 fF each), whose Metal1 stripes alternate with those of ga_n and
+gb_n in the NAND2 NMOS rows.
+
+The schematic gives 21.6, 30.0 and 15.5 ps for core_gate_fall at tt, ss_cold and ff_cold (`signoff
+sim signoff/mixer_core.toml core_edges --corner tt,ss_cold,ff_cold --schematic`), so the wiring
+costs 2.7 ps at ss_cold.
 
 ## What failed on the way
 
@@ -91,10 +100,10 @@ stripes alternate with those of ga_n in the NAND2 rows.
 - LVS found an extra PMOS on ga_n in each NAND2. The net of the PMOS row's outer dummy stripes was
   taken from `$j % 2`, and Tcl gives 1 for -1 % 2, so the stripe at index -1 became ga_n. The two
   outer stripes are now vdd explicitly.
-- core_gate_fall misses at ss_cold by 1.9 ps, and it stands in signoff/pending. The schematic
-  itself gives 34.2 ps there (`signoff sim signoff/mixer_core.toml core_edges --corner ss_cold
-  --schematic`), so the 29 fF of wiring on ga_n only takes away a small margin. Adding series
-  NMOS fingers in a scratch copy of the extracted netlist gave 34.3 ps for MNA1, MNA2, MNB1 and
-  MNB2 at w=40u ng=10, and 33.4 ps at w=48u ng=12. We propose the second size for the schematic,
-  with the NMOS rows of the script grown to 12 + 12 fingers, which keeps vss on the centre stripe.
-  It is not drawn yet.
+- With the series NMOS at w=32u ng=8, core_gate_fall missed at ss_cold: 36.9 ps on the extracted
+  layout (26.2 ps at tt, 19.0 ps at ff_cold). The schematic itself gave 34.2 ps there (`signoff
+  sim signoff/mixer_core.toml core_edges --corner ss_cold --schematic`), so the 29 fF of wiring on
+  ga_n only took away a small margin. Adding series NMOS fingers in a scratch copy of the
+  extracted netlist gave 34.3 ps for MNA1, MNA2, MNB1 and MNB2 at w=40u ng=10, and 33.4 ps at
+  w=48u ng=12. The schematic took the second size, and the NMOS rows of the script grew to 12 + 12
+  fingers, which keeps vss on the centre stripe. Drawn, it gives the 32.7 ps above.
