@@ -43,7 +43,7 @@ doc/mixer_core_layout.png: build/mixer_core.gds layout/render.py
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "the $(KIT) PDK is not under PDK_ROOT"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 
@@ -51,15 +51,17 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # the project's test command: unit tests, then the whole sign-off with the open items printed first
-check: test
+check: test layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/mixer_core.toml
 	signoff run $(CONFIG)
 
-sideband: netlists
+sideband: netlists layout
 	signoff sim $(CONFIG) sideband --corner tt
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/mixer_core.toml
 	signoff run $(CONFIG)
 
 clean:

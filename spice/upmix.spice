@@ -45,7 +45,7 @@ xangle lo code2 code1 code0 lo_t lo_c lo_tdn lo_cdn vdd_f vss angle_gen
 xdrive lo_t lo_c lo_tdn lo_cdn t c tdn cdn vdd_f vss driver
 xcore t tdn c cdn bb_p bb_n out_p out_n vdd_f vss mixer_core
 
-* estimated wire loads, ideal capacitors standing in for routing that is not drawn
+* estimated wire loads, ideal capacitors standing in for routing that is not drawn; the drawn core carries its own
 cw_lo lo vss 4f
 cw_lot lo_t vss 3f
 cw_loc lo_c vss 3f
@@ -55,9 +55,5 @@ cw_t t vss 8f
 cw_c c vss 8f
 cw_tdn tdn vss 8f
 cw_cdn cdn vss 8f
-cw_outp out_p vss 6f
-cw_outn out_n vss 6f
-cw_bbp bb_p vss 10f
-cw_bbn bb_n vss 10f
 
 .ends upmix

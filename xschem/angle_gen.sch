@@ -170,12 +170,12 @@ C {lab_pin.sym} 420 -610 0 1 {name=lD2PTu lab=d2t}
 C {lab_pin.sym} 380 -640 0 0 {name=lD2PTg lab=d1t}
 C {lab_pin.sym} 420 -640 0 1 {name=lD2PTb lab=vdd}
 T {switch of the starved pull-up; 1 um2 keeps the trip mismatch of the slow ramp near 0.2 ps} 490 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -540 0 0 {name=D2NT l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -540 0 0 {name=D2NT l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 1 {name=lD2NTt lab=d2t}
 C {lab_pin.sym} 420 -510 0 1 {name=lD2NTu lab=vss}
 C {lab_pin.sym} 380 -540 0 0 {name=lD2NTg lab=d1t}
 C {lab_pin.sym} 420 -540 0 1 {name=lD2NTb lab=vss}
-T {1.3u sets the trip point on the falling ramp, and with it the code-0 overlap at every corner} 490 -550 0 0 0.16 0.16 {}
+T {1.8u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ss_cold and ff_cold on the drawn core} 490 -550 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=D3PT l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 1 {name=lD3PTt lab=vdd}
 C {lab_pin.sym} 820 -610 0 1 {name=lD3PTu lab=lo_tdn}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 2020 -610 0 1 {name=lD2PCu lab=d2c}
 C {lab_pin.sym} 1980 -640 0 0 {name=lD2PCg lab=d1c}
 C {lab_pin.sym} 2020 -640 0 1 {name=lD2PCb lab=vdd}
 T {switch of the starved pull-up; 1 um2 keeps the trip mismatch of the slow ramp near 0.2 ps} 2090 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=D2NC l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=D2NC l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 1 {name=lD2NCt lab=d2c}
 C {lab_pin.sym} 2020 -510 0 1 {name=lD2NCu lab=vss}
 C {lab_pin.sym} 1980 -540 0 0 {name=lD2NCg lab=d1c}
 C {lab_pin.sym} 2020 -540 0 1 {name=lD2NCb lab=vss}
-T {1.3u sets the trip point on the falling ramp, and with it the code-0 overlap at every corner} 2090 -550 0 0 0.16 0.16 {}
+T {1.8u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ss_cold and ff_cold on the drawn core} 2090 -550 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -640 0 0 {name=D3PC l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -670 0 1 {name=lD3PCt lab=vdd}
 C {lab_pin.sym} 2420 -610 0 1 {name=lD3PCu lab=lo_cdn}
