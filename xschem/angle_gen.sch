@@ -170,12 +170,12 @@ C {lab_pin.sym} 420 -610 0 1 {name=lD2PTu lab=d2t}
 C {lab_pin.sym} 380 -640 0 0 {name=lD2PTg lab=d1t}
 C {lab_pin.sym} 420 -640 0 1 {name=lD2PTb lab=vdd}
 T {switch of the starved pull-up; 1 um2 keeps the trip mismatch of the slow ramp near 0.2 ps} 490 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -540 0 0 {name=D2NT l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -540 0 0 {name=D2NT l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -570 0 1 {name=lD2NTt lab=d2t}
 C {lab_pin.sym} 420 -510 0 1 {name=lD2NTu lab=vss}
 C {lab_pin.sym} 380 -540 0 0 {name=lD2NTg lab=d1t}
 C {lab_pin.sym} 420 -540 0 1 {name=lD2NTb lab=vss}
-T {1.8u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ss_cold and ff_cold on the drawn core} 490 -550 0 0 0.16 0.16 {}
+T {2.1u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ff_cold on the drawn core} 490 -550 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -640 0 0 {name=D3PT l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -670 0 1 {name=lD3PTt lab=vdd}
 C {lab_pin.sym} 820 -610 0 1 {name=lD3PTu lab=lo_tdn}
@@ -224,12 +224,12 @@ C {lab_pin.sym} 2020 -610 0 1 {name=lD2PCu lab=d2c}
 C {lab_pin.sym} 1980 -640 0 0 {name=lD2PCg lab=d1c}
 C {lab_pin.sym} 2020 -640 0 1 {name=lD2PCb lab=vdd}
 T {switch of the starved pull-up; 1 um2 keeps the trip mismatch of the slow ramp near 0.2 ps} 2090 -650 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=D2NC l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=D2NC l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 1 {name=lD2NCt lab=d2c}
 C {lab_pin.sym} 2020 -510 0 1 {name=lD2NCu lab=vss}
 C {lab_pin.sym} 1980 -540 0 0 {name=lD2NCg lab=d1c}
 C {lab_pin.sym} 2020 -540 0 1 {name=lD2NCb lab=vss}
-T {1.8u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ss_cold and ff_cold on the drawn core} 2090 -550 0 0 0.16 0.16 {}
+T {2.1u sets the trip point on the falling ramp, and so the code-0 overlap: code 0 conducts at ff_cold on the drawn core} 2090 -550 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -640 0 0 {name=D3PC l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -670 0 1 {name=lD3PCt lab=vdd}
 C {lab_pin.sym} 2420 -610 0 1 {name=lD3PCu lab=lo_cdn}
@@ -252,26 +252,26 @@ T {code bias: rppd from vdd into a diode bank that grows with the code, so the s
 C {sg13g2_pr/rppd.sym} 0 -120 0 0 {name=RB w=1e-6 l=22e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -150 0 1 {name=lRBa lab=vdd}
 C {lab_pin.sym} 0 -90 0 1 {name=lRBb lab=vbn}
-T {5.7 kohm: about 120 uA at code 7, sets the code-7 duty near 0.09 at tt} 90 -130 0 0 0.16 0.16 {}
+T {5.7 kohm: about 120 uA at code 7} 90 -130 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -120 0 0 {name=MB0 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 1 {name=lMB0t lab=vbn}
 C {lab_pin.sym} 420 -90 0 1 {name=lMB0u lab=vss}
 C {lab_pin.sym} 380 -120 0 0 {name=lMB0g lab=vbn}
 C {lab_pin.sym} 420 -120 0 1 {name=lMB0b lab=vss}
 T {code-0 diode: so narrow that code 0 is barely starved} 490 -130 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MB1 l=1u w=1.12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -120 0 0 {name=MB1 l=1u w=0.78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -150 0 1 {name=lMB1t lab=vbn}
 C {lab_pin.sym} 820 -90 0 1 {name=lMB1u lab=k0}
 C {lab_pin.sym} 780 -120 0 0 {name=lMB1g lab=vbn}
 C {lab_pin.sym} 820 -120 0 1 {name=lMB1b lab=vss}
-T {unit leg, same length as the starving NMOS} 890 -130 0 0 0.16 0.16 {}
+T {unit leg, same length as the starving NMOS; 0.78u keeps the top code step positive at ss} 890 -130 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -20 0 0 {name=MK1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -50 0 1 {name=lMK1t lab=k0}
 C {lab_pin.sym} 820 10 0 1 {name=lMK1u lab=vss}
 C {lab_pin.sym} 780 -20 0 0 {name=lMK1g lab=code0}
 C {lab_pin.sym} 820 -20 0 1 {name=lMK1b lab=vss}
 T {leg switch, well under 10 mV drop} 890 -30 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MB2 l=1u w=2.24u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -120 0 0 {name=MB2 l=1u w=1.56u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -150 0 1 {name=lMB2t lab=vbn}
 C {lab_pin.sym} 1220 -90 0 1 {name=lMB2u lab=k1}
 C {lab_pin.sym} 1180 -120 0 0 {name=lMB2g lab=vbn}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 1220 10 0 1 {name=lMK2u lab=vss}
 C {lab_pin.sym} 1180 -20 0 0 {name=lMK2g lab=code1}
 C {lab_pin.sym} 1220 -20 0 1 {name=lMK2b lab=vss}
 T {leg switch} 1290 -30 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=MB4 l=1u w=4.48u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -120 0 0 {name=MB4 l=1u w=3.12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -150 0 1 {name=lMB4t lab=vbn}
 C {lab_pin.sym} 1620 -90 0 1 {name=lMB4u lab=k2}
 C {lab_pin.sym} 1580 -120 0 0 {name=lMB4g lab=vbn}
@@ -316,9 +316,9 @@ C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=RX2 w=0.5e-6 l=23.5e-6 model=rppd body=
 C {lab_pin.sym} 400 170 0 1 {name=lRX2a lab=vbx}
 C {lab_pin.sym} 400 230 0 1 {name=lRX2b lab=vss}
 T {26 kohm in all, 46 uA} 490 190 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MCX l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MCX l=10u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 170 0 1 {name=lMCXt lab=vss}
 C {lab_pin.sym} 820 230 0 1 {name=lMCXu lab=vss}
 C {lab_pin.sym} 780 200 0 0 {name=lMCXg lab=vbx}
 C {lab_pin.sym} 820 200 0 1 {name=lMCXb lab=vss}
-T {MOS decoupling against the kicks of the starved stages} 890 190 0 0 0.16 0.16 {}
+T {3.6 pF: with RX1 and RX2 a 25 ns filter, so a supply ripple barely reaches the near-threshold stages} 890 190 0 0 0.16 0.16 {}
