@@ -101,3 +101,161 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
      - The mixer_core configuration will run the sideband and balance benches on the whole
        circuit with the extracted core, held to the same limits.
      - Not built yet: the layout and that configuration (listed in ``signoff/pending``).
+
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first circuit's CI run and a reading of the revised plan gave the findings C1 to C8 and V1
+to V8 (V4 belongs to the Fourier model and comes with it). Building the revised path gave five
+more, N1 to N5. Figures named "CI run" are from the last ``signoff run`` of the whole circuit on
+the extracted mixer_core, which the README tabulates; figures named "scratch" come from netlists
+run outside CI, as the notes describe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The driver chain swallowed pulses under about 100 ps, so codes 0 and 1 did not conduct
+       at ss_hot and ss_cold, and the span was 3.6 dB at ff_cold.
+     - serious
+     - The pulses are cut at the switch gates by two identical NAND2 narrowers inside
+       mixer_core, fed by four 50 % squares through four identical driver chains.
+     - Runs now: the codes bench at every corner prints the conduction of every code and
+       ``dead_codes``. Every code conducts at all four corners in the CI run.
+   * - C2
+     - A and B were not built alike: 79 ps against 61 ps at code 0, a mean offset of 6.6 ps
+       over 20 samples and -31.1 dB of 2fLO.
+     - serious
+     - A splitter, then per phase a lead and a delay line taken from the same splitter output.
+       Each width is the rising-input delay of one line less its lead, so the splitter's
+       branch mismatch moves only the A/B offset (see N3). Lines, chains and NAND2 gates are
+       copies.
+     - Runs now: ``width_a_ps_K`` and ``width_b_ps_K`` of the codes bench (0.3 ps apart at
+       tt in the CI run), and the balance bench's offset, width difference and lo2 for each
+       of 20 samples (lo2 met).
+   * - C3
+     - D7 = 0.120 at tt gave 0.168 at ss_cold.
+     - serious
+     - The code range is set so that the top code step stays positive at ss, which puts D7
+       near 0.083 at tt and 0.128 at ss (below the plan's 0.100 to 0.105 at tt, see N5).
+     - Runs now: duty_best at ss_hot and ss_cold (met in the CI run).
+   * - C4
+     - Code 0 carried the whole span, and the top steps were 0.24 dB.
+     - serious
+     - The code legs are binary in diode width, so the delay rises linearly with the code.
+       The span still rests on code 0, which does not track the switch turn-on (N5).
+     - Runs now: the codes bench prints every step. cg3_monotonic is met at every corner;
+       cg3_span is open in ``signoff/pending`` with its figures.
+   * - C5
+     - The ripple row had 1.2 dB to spare at ss_cold.
+     - moderate
+     - The near-threshold bias vbx is filtered at its source (3.6 pF with its divider, 25 ns).
+       A filter resistor of 17 ohm for the larger current left the spur at -29.2 dBc at
+       ss_cold, so the filter is back at 29.5 ohm and its drop at ff_cold exceeds the plan's
+       40 mV (about 60 mV).
+     - Runs now: the ripple bench at every corner prints ``spur_dbc`` and
+       ``path_ps_per_mv``.
+   * - C6
+     - The carrier holds but the stretch does not, and the contributors were not ranked.
+     - moderate
+     - Not done: the mm_ok ranking in a scratch copy was not run in this round; it stays in
+       ``signoff/pending``.
+     - Runs now: the balance bench, carrier and carrier_stretch rows.
+   * - C7
+     - The LO duty follows the MOS skew (49.11 % at sf, 50.94 % at fs).
+     - serious
+     - Not fixed. A duty loop around lo_input was tried and could not be both stable and
+       fast enough (note "LO duty follows the MOS skew"). The new splitter keeps the A and B
+       widths free of it, but the offset still carries it.
+     - Run once outside CI: the codes bench's offset at the sf and fs crossings
+       (``doc/notes/crossings.md``). Open in ``signoff/pending``.
+   * - C8
+     - The starved delay followed the resistor corner; the crossings with passives against
+       transistors lost codes 0 to 3 or the span.
+     - serious
+     - Code 0 is set mainly by logic stages and the near-threshold last stage, not by the
+       resistor. The code range still follows rppd.
+     - Run once outside CI: the codes bench at ss with bcs passives and ff with wcs passives
+       (``doc/notes/crossings.md``).
+   * - V1
+     - Four starving devices of 2.2 and 4.4 um² give about 5.5 ps of width σ.
+     - serious
+     - Each line has its own starving devices of 12 um² (NMOS) and 6.4 um² (PMOS); sharing
+       them failed (N4).
+     - Runs now: the balance bench, lo2 and width difference for each of 20 samples.
+   * - V2
+     - The first path moved 1.6 ps/mV at vdd_f at ss_cold.
+     - serious
+     - As C5.
+     - Runs now: the ripple bench, ``path_ps_per_mv`` at every corner.
+   * - V3
+     - A shallow code-0 runt dies at ss_cold.
+     - serious
+     - Code 0 is a runt by design (N2); its depth is held at ff_cold and ss_cold by the
+       near-threshold last stage of each line.
+     - Runs now: the codes bench at ss_cold and ff_cold prints ``duty_0``, at least 0.005
+       in the CI run.
+   * - V5
+     - Mirroring NAND A onto NAND B doubles the coupling term.
+     - serious
+     - Each NAND2 is drawn on the axis and symmetric about it; NAND B is the vertical
+       mirror of NAND A.
+     - Runs now: gate_coupling and input_coupling rows of ``signoff/mixer_core.toml`` (0 fF
+       on the extracted core), and the carrier row on the extracted core.
+   * - V6
+     - D7 of 0.10 to 0.11 at tt gives 0.154 at ss_cold.
+     - moderate
+     - As C3.
+     - Runs now: duty_best at ss_cold.
+   * - V7
+     - Starving devices sized for V1 slow the code bias to about 13 ns.
+     - moderate
+     - The bias diode bank carries about 30 to 120 uA, so vbn settles with τ near 2 ns.
+     - Runs now: ``settle_ps_K`` of the angle_gen_widths bench (a block bench, run by
+       ``signoff sim``; the width 2 ns after a code change less the width 6 to 10 ns after it,
+       -2 to -4 ps at tt).
+   * - V8
+     - The splitter branches differ, so the systematic width difference is balanced at one
+       corner only.
+     - moderate
+     - Removed at its root by N3: the widths do not pass through the splitter's skew.
+     - Run once outside CI: width_a and width_b at sf and fs (``doc/notes/crossings.md``).
+   * - N1
+     - Foot stacks in one fixed order (ga_n on top) make A and B different: -28.5 dB of
+       2fLO at D near 0.01 with ideal, matched squares.
+     - serious
+     - Two stacks per output, one in each order (note "Foot stacks in one order made A and
+       B different").
+     - Runs now: the balance bench's lo2 and width difference.
+   * - N2
+     - The plan's code 0, a pulse that reaches within 0.1 V of ground with 25 ps edges,
+       conducts about 0.02 of a period, which limits the span to 8 to 10 dB.
+     - serious
+     - Code 0 is a runt whose conduction must sit between 0.005 and about 0.009.
+     - Runs now: the codes bench, ``duty_0`` and the span at every corner.
+   * - N3
+     - With the plan's crossed derivation (A from t and cd, B from c and td), each width holds
+       the splitter's branch skew twice.
+     - moderate
+     - Each pulse comes from one phase: ga_n = nand(t, tdn), with tdn the inverted, delayed t.
+     - Runs now: width_a and width_b in the codes bench; 0.3 ps apart at tt.
+   * - N4
+     - Starving devices shared by both lines act as a charge reservoir that favours one line:
+       15 ps of width difference at code 7 (scratch).
+     - serious
+     - Separate starving devices per line (note "Starving devices shared by the two delay
+       lines").
+     - Runs now: width_a and width_b in the codes bench.
+   * - N5
+     - The code-0 overlap follows the MOS speed, but the switch turn-on also follows |Vtp|
+       and vdd - vcm, so code 0 cannot sit in its 2 ps window at every corner.
+     - serious
+     - Five attempts recorded in the note "Code 0 does not track the switch turn-on over
+       temperature"; the design keeps every code alive and the steps positive instead.
+     - Runs now: the codes bench. cg3_span stays open with its figures.

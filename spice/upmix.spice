@@ -3,10 +3,9 @@
 .subckt upmix lo_in bb_p bb_n code2 code1 code0 out_p out_n vdd vss
 
 * vdd_f supply filter
-* 29.5 ohm with 32 x 38 pF is an RC of 36 ns, which takes a 35 MHz ripple down by about 18 dB.
-* The drop reaches about 60 mV at the 2.1 mA of ff_cold; 17 ohm kept it under 40 mV but left the
-* ripple spur at -29.2 dBc at ss_cold
-xrfilt vdd vdd_f vss rppd w=20u l=2u b=0
+* 17.4 ohm keeps the drop under 40 mV at the 2.1 mA of ff_cold. With 32 x 38 pF the RC is 21 ns,
+* which takes a 35 MHz ripple down by about 13 dB. 29.5 ohm moved the ss_cold spur by 0.4 dB only
+xrfilt vdd vdd_f vss rppd w=32u l=2u b=0
 xcd1 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd2 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd3 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20

@@ -20,21 +20,27 @@ the tank is not shorted.
 ```
             vdd ──[rppd 29.5 Ω]──┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
                                  │
- lo_in ─► lo_input ─lo─► angle_gen ─pa_n,pb_n─► driver ─da,db─► mixer_core ─► out_p, out_n ─► PA input
- (800 MHz  (Cc, self-biased   ▲ code2..0    (3 inverters     (last inverter,      (8 nH, 545 fF,
-  sine)     inverter, 2nd     │             each chain)       4 PMOS switches,     969 Ω, Q = 8)
-            inverter)       3-bit code                         4 NMOS feet)
-                                                                  ▲
-                                                      bb_p, bb_n (vcm ± 100 mV, 10 MHz, 50 Ω)
+ lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n ─► PA input
+ (800 MHz  (Cc, self-biased  (splitter, two leads,         (four identical      (two NAND2 narrowers,   (8 nH, 250 fF + trim,
+  sine)     inverter, 2nd     two starved lines,            chains of two        4 PMOS switches,        969 Ω, Q = 8)
+            inverter)         code bias)                    inverters)           8 NMOS feet; drawn)
+                                 ▲                                                   ▲
+                          code2..0 (3 bits)                              bb_p, bb_n (vcm ± 100 mV, 10 MHz, 50 Ω)
 ```
+
+The pulses are cut at the switch gates. ga_n = nand(t, tdn) is low from the rising edge of t
+until tdn, the inverted and delayed copy of t, falls, and gb_n = nand(c, cdn) does the same half
+a period later from the complement. Everything ahead of the core carries 50 % squares. Each pulse
+width is the rising-input delay of one delay line less its lead, so the splitter's skew moves only
+the A/B offset.
 
 | block | source | contents |
 |---|---|---|
 | lo_input | xschem/lo_input.sch, lo_input_core.sch | MIM coupling capacitor, inverter self-biased by an rppd feedback resistor, second inverter of the same P/N ratio |
-| angle_gen | xschem/angle_gen.sch | current-starved delay (bias from an rppd resistor to vdd_f and a threshold-referenced rppd loop), 3-bit code bank, a lead path that copies the fixed delay, balanced true and complement splitters, two identical NAND2 pulse gates |
-| driver | xschem/driver.sch | two matched chains of three inverters, taper of about 3 |
-| mixer_core | xschem/mixer_core.sch | last inverter of each chain, four 32 µm PMOS switches, four 1 µm by 4 µm NMOS feet |
-| upmix | spice/upmix.spice | top level, vdd_f filter, estimated wire loads |
+| angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, and a last stage starved near threshold from vbx), the 3-bit diode bank that sets the starving current |
+| driver | xschem/driver.sch | four identical chains of two inverters, 4u/2u then 16u/8u |
+| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order; drawn and extracted |
+| upmix | spice/upmix.spice | top level, vdd_f filter, estimated loads of the routing that is not drawn |
 
 ## Ports
 
@@ -45,6 +51,9 @@ the tank is not shorted.
 | code2, code1, code0 | input | conduction-angle code, static vdd/vss levels, code 7 is the best code |
 | out_p, out_n | output | differential RF output to the PA-driver input |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
+
+Inside, lo runs from lo_input to angle_gen, lo_t, lo_c, lo_tdn and lo_cdn from angle_gen to the
+driver, and t, c, tdn and cdn from the driver to the core.
 
 ## Results
 
