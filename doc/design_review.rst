@@ -143,7 +143,8 @@ run outside CI, as the notes describe.
      - D7 = 0.120 at tt gave 0.168 at ss_cold.
      - serious
      - The code range is set so that the top code step stays positive at ss, which puts D7
-       near 0.083 at tt and 0.128 at ss (below the plan's 0.100 to 0.105 at tt, see N5).
+       at 0.084 at tt and 0.130 and 0.132 at ss_hot and ss_cold in the CI run (below the
+       plan's 0.100 to 0.105 at tt, see N5).
      - Runs now: duty_best at ss_hot and ss_cold (met in the CI run).
    * - C4
      - Code 0 carried the whole span, and the top steps were 0.24 dB.
@@ -156,9 +157,9 @@ run outside CI, as the notes describe.
      - The ripple row had 1.2 dB to spare at ss_cold.
      - moderate
      - The near-threshold bias vbx is filtered at its source (3.6 pF with its divider, 25 ns).
-       A filter resistor of 17 ohm for the larger current left the spur at -29.2 dBc at
-       ss_cold, so the filter is back at 29.5 ohm and its drop at ff_cold exceeds the plan's
-       40 mV (about 60 mV).
+       The vdd_f filter is 17.4 ohm, so its drop stays under 40 mV at ff_cold. Before the vbx
+       filter the spur read -29.2 dBc at ss_cold; with it the CI run reads -30.04 dBc, met by
+       0.04 dB only, and the path moves 0.288 ps/mV at the pin there, above the plan's 0.19.
      - Runs now: the ripple bench at every corner prints ``spur_dbc`` and
        ``path_ps_per_mv``.
    * - C6
@@ -199,7 +200,7 @@ run outside CI, as the notes describe.
      - serious
      - Code 0 is a runt by design (N2); its depth is held at ff_cold and ss_cold by the
        near-threshold last stage of each line.
-     - Runs now: the codes bench at ss_cold and ff_cold prints ``duty_0``, at least 0.005
+     - Runs now: the codes bench at ss_cold and ff_cold prints ``duty_0``: 0.045 and 0.0064
        in the CI run.
    * - V5
      - Mirroring NAND A onto NAND B doubles the coupling term.
@@ -219,7 +220,9 @@ run outside CI, as the notes describe.
      - The bias diode bank carries about 30 to 120 uA, so vbn settles with τ near 2 ns.
      - Runs now: ``settle_ps_K`` of the angle_gen_widths bench (a block bench, run by
        ``signoff sim``; the width 2 ns after a code change less the width 6 to 10 ns after it,
-       -2 to -4 ps at tt).
+       -1.8 to -3.0 ps at tt, run once outside CI for the note "Crossings"). The figure also
+       holds the 25 ns settling of vbx after power-up, so it overstates the code bias's own
+       settling; a longer hold at one corner has not been run.
    * - V8
      - The splitter branches differ, so the systematic width difference is balanced at one
        corner only.

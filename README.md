@@ -57,43 +57,57 @@ driver, and t, c, tdn and cdn from the driver to the core.
 
 ## Results
 
-All figures below are schematic simulations (xschem leaves netlisted by `make`, kit models,
-estimated wire loads) from `signoff run signoff/upmix.toml`, the run that CI makes. The
-balance rows are the worst of 20 fixed-seed mismatch samples at tt. Nothing is extracted yet.
+The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
+makes (`.ci/run`, 23 December 2026). lo_input, angle_gen and the driver are simulated from their
+schematics (xschem leaves netlisted by `make`, kit models, estimated loads for the routing that
+is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
+"ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
+tt.
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, 2.41 GHz sideband (sideband.cg_db) | at least -18 dB | -10.2 dB | -10.7 dB | -10.6 dB | -10.0 dB |
-| power, vdd and baseband pins (sideband.power_mw) | at most 5 mW at tt | 1.24 mW | 0.90 mW | 0.90 mW | 1.81 mW |
-| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db) | at least 12 dB | 12.8 dB | no value (codes 0, 1 dead) | no value (codes 0, 1 dead) | 3.6 dB |
-| smallest cg3 step between codes (codes.cg3_step_min_db) | at least 0 dB | 0.24 dB | no value | no value | 0.25 dB |
-| best-code effective duty (codes.duty_best) | at most 1/6 at ss | 0.120 | 0.157 | 0.168 | 0.092 |
-| carrier at 3fLO, worst sample (balance.carrier_dbc) | at most -30 dBc | -32.5 dBc | | | |
-| 2fLO over 3fLO, worst sample (balance.lo2_db) | at most -35 dB | -31.1 dB | | | |
-| ripple spur at 2.41 GHz ± 35 MHz (ripple.spur_dbc) | at most -30 dBc | -39.7 dBc | -33.8 dBc | -31.2 dBc | -44.9 dBc |
-| LO path delay change at the vdd pin (ripple.path_ps_per_mv) | budget 0.25 ps/mV | 0.085 | 0.163 | 0.202 | 0.051 |
+| conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -10.10 dB | -10.41 dB | -9.20 dB | -11.51 dB |
+| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.51 mW | | | |
+| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | **6.74 dB** | **2.15 dB** | **3.00 dB** | **11.12 dB** |
+| smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 0.38 dB | 0.06 dB | 0.03 dB | 0.53 dB |
+| code-0 and best-code conduction (codes.duty_0, duty_best), ext | best code at most 1/6 at ss | 0.019, 0.084 | 0.045, 0.130 | 0.045, 0.132 | 0.0064, 0.057 |
+| A/B width at code 7 (codes.width_a_ps_7, width_b_ps_7), ext | budget 1 ps apart | 157.7, 158.0 ps | 236.3, 236.5 ps | 239.5, 239.6 ps | 110.0, 110.3 ps |
+| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -31.1 dBc | | | |
+| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -40.9 dB | | | |
+| A/B offset and width difference over 20 samples (balance), ext | | -10.9 to 5.3 ps, -11.0 to 6.8 ps | | | |
+| ripple spur at 2.41 GHz ± 35 MHz (ripple.spur_dbc), ext | at most -30 dBc | -38.0 dBc | -31.8 dBc | -30.04 dBc | -43.4 dBc |
+| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.116 | 0.227 | 0.288 | 0.069 |
 | start-up after the supply ramp (startup.startup_ns) | at most 50 ns | 8.8 ns | 11.4 ns | 11.4 ns | 6.3 ns |
-| lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 79.1° | 79.9° | 79.4° | 79.3° |
+| settled LO duty (startup.settled_duty_pct) | budget 50 ± 0.25 % | 49.93 % | 50.13 % | 50.17 % | 49.85 % |
+| lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
 | model against transistors (codes.model_error_db) | at most 1 dB | model not built yet | | | |
 
-Reported, not bound (sideband bench, tt): the lower sideband at 2.39 GHz is -10.2 dB, as a
-double-sideband mixer gives, and the fLO ± fBB products sit 24 dB below the sideband. The carrier
-stretch goal of -40 dBc is missed (-32.5 dBc worst sample).
+Bold figures miss their row. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
+CI run) passes DRC and LVS, its switch gates fall in 23.1 ps at tt, 32.7 ps at ss_cold and
+16.3 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at most 0.3 fF),
+and it takes 28.6 µm by 33.8 µm (967 µm²). Both planted faults are caught in that run: the
+driver's tdn chain fed from lo_cdn fails duty_best, and the B switch gates strapped to ga_n in
+the layout script fail LVS.
+
+Reported, not bound (same run): the lower sideband at 2.39 GHz is -10.14 dB at tt, the
+fLO ± fBB products sit 24.4 and 24.8 dB below the sideband at tt (23 dB at worst), and the carrier
+of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-31.1 dBc
+worst sample). With the LO stopped the whole circuit draws 652 µA at tt
+(`signoff sim signoff/upmix.toml standby --corner tt`, a 300 ns transient).
 
 ![Output spectrum](doc/sideband_spectrum.png)
 
 ![Codes](doc/codes.png)
 
-The two plots are made by `python3 -m upmix.plots build/signoff/upmix/spec doc` from the same
-CI run. The skirt around the two sidebands comes from vdd_f still settling inside the window
-(see the note "vdd_f settling inside the measurement windows"), and it also sets the reported 2.40 GHz product of the sine
-run (-42.6 dBc at tt).
+The two plots are made by `python3 -m upmix.plots build/signoff/upmix/spec doc` from the same CI
+run.
 
-The open rows, with their reasons, are in `signoff/pending`. In short: the driver chain does not
-pass pulses narrower than about 100 ps, so codes 0 and 1 do not reach the switches at the slow
-corners, the code span is small at ff_cold and the best-code duty sits just above one-sixth at
-ss_cold. The A/B width difference under mismatch is too large for the 2fLO row. The Fourier
-model, the mixer_core layout and the planted faults are not built yet.
+The span is the one row of the transistors that stays open. Code 0 conducts too long wherever
+the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
+stops conducting at ff_cold and ss_cold. The note "Code 0 does not track the switch turn-on over
+temperature" gives the five attempts. The LO duty at the sf and fs crossings (49.06 % and
+50.86 %) also stays open, and the crossings are in the note "Crossings". `signoff/pending`
+lists every open item with its figure.
 
 ## Running it
 
@@ -119,18 +133,34 @@ the sign-off. While working, one bench at one corner is run with
 | bench | circuit and stimulus | figures |
 |---|---|---|
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
-| codes | whole circuit, 200 mV DC baseband, code 0 to 7 in one run | cg3 and effective conduction per code, cg3_step_min_db, cg3_span_db, duty_best |
+| codes | whole circuit, 200 mV DC baseband, code 0 to 7 in one run | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
 | ripple | sideband run with 10 mV at 35 MHz on vdd | spur_dbc, path_ps_per_mv |
-| startup | lo_input with its load, supply ramped from 0 in 10 ns | startup_ns |
+| startup | lo_input with the splitter's two input inverters as load, supply ramped from 0 in 10 ns | startup_ns, settled LO duty |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
-| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | pulse widths and A/B offset per code (a block bench for `signoff sim`; no row uses it, so `signoff run` skips it) |
+| standby | whole circuit with the LO stopped, code 7, 300 ns transient | standby_ua (no row; run with `signoff sim`) |
+| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | overlap widths, A/B offset and code settling per code (no row; run with `signoff sim`) |
+| core_edges (signoff/mixer_core.toml) | extracted core alone, inputs through kit inverters | gate_fall_ps |
+| coupling (signoff/mixer_core.toml) | capacitors of the extracted core | gate_coupling_ff, input_coupling_ff |
 
 Tones are measured by `upmix/tones.py`, a coherent single-bin DFT on the non-uniform ngspice
 time grid. The bench figures are computed by `upmix/measure.py` and `upmix/settle.py`. The
 effective conduction of a code is the switch conductance integrated over the window divided by
 its full-on value, with the conductance table taken from replica switches in the same deck
 (source at vcm and at vcm ± 100 mV).
+
+## Layout
+
+mixer_core is drawn by `layout/mixer_core.tcl`, a Magic script that places the kit's device
+generators and straight wires (`make layout` writes build/mixer_core.gds). The core is mirror
+symmetric about the axis between out_p and out_n. Each NAND2 sits on that axis and is symmetric
+about it, and NAND B is the vertical mirror of NAND A, so ga_n and gb_n each couple alike to both
+outputs. The switch fingers and the feet are interleaved in common-centroid rows with dummies at
+both ends. `signoff/mixer_core.toml` holds DRC, LVS and the core's own rows; every bench of
+`signoff/upmix.toml` simulates the extracted core. The note "Drawing mixer_core" gives the
+details. The picture is made by `make picture` (layout/render.py).
+
+![mixer_core layout](doc/mixer_core_layout.png)
 
 ## Run cost
 
@@ -147,9 +177,10 @@ and the post script, on this 8-core machine):
 | startup | 100 ns, lo_input and angle_gen | 93 s |
 | loop | two .ac sweeps | 1.5 s |
 
-The other three corners add the same again for every bench but balance, which runs at tt only,
-so a whole sign-off takes about 60 CPU minutes. The final CI run (`.ci/run` in a clean clone
-with an empty HOME, 8 cores) took 473 s of wall time, of which the spec check was 463 s.
+These times are from the first circuit. The revised path has more stages and the extracted
+core, and the spec check of the whole circuit took 781 s of wall time on 8 cores in the CI run
+above (the 20 balance samples, the four corners of every other bench and the planted driver
+fault at two corners, 245 s). The drawn core's own sign-off takes about 20 s.
 
 ## Documents
 

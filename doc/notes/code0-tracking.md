@@ -32,11 +32,13 @@ ss_cold, ss_hot and ff_cold.
 
 ## What stands
 
-We kept attempt 4 with the stage-2 NMOS of each line at 1.8 um, which puts code 0 above the
-floor at all four corners on the drawn core. cg3_monotonic and duty_best are then met at every
-corner and cg3_span at ss_cold and ff_cold, while the span reads about 8 dB at tt and 6 dB at
-ss_hot, where code 0 conducts 0.016 and 0.026 of a period (scratch runs on the extracted core;
-the CI run's figures are in the README). The span row stays open in signoff/pending.
+We kept attempt 4 with the stage-2 NMOS of each line at 2.1 um and code legs of 0.78 um, which
+puts code 0 above the floor at all four corners on the drawn core and keeps every step positive.
+In the CI run cg3_monotonic and duty_best are met at every corner, and the span reads 6.74 dB at
+tt, 2.15 dB at ss_hot, 3.00 dB at ss_cold and 11.12 dB at ff_cold, with code 0 at 0.019, 0.045,
+0.045 and 0.0064 of a period. The slow corners at 1.08 V are far wider than the scratch runs
+showed, because those runs kept the supply at 1.20 V by mistake until the last round. The span
+row stays open in signoff/pending.
 
 A fix needs the code-0 overlap to be measured against the switch itself: a replica that sees
 the real vcm and |Vtp| and is fast where the real switch is (attempt 3 failed on the detector's
