@@ -28,7 +28,7 @@ ss_cold, ss_hot and ff_cold.
 | 2 | the starved current mirrored from a diode-referenced source, to make the line's delay flat in temperature | the line stayed 14 ps slower at ss_hot than at ss_cold, and the code range spread 1.7 times from tt to ss |
 | 3 | a one-eighth replica of the NAND2 and its load in each line, with a switch-replica detector sourced from 0.75 vdd | the detector's response at ss_cold took 265 ps of overlap at code 0 (74 ps at tt); dropped |
 | 4 | a last line stage starved from a fixed fraction of vdd (vbx), near threshold, so slower at cold | ss_cold moved up against ss_hot as wanted, but at 1.32 V vbx rises and ff_cold lost code 0 |
-| 5 | a resistive foot under the first lead stage, slower at hot | tt span 11.9 dB and ss_hot 9.3 dB, but code 0 fell below the floor at ss_cold and ff_cold |
+| 5 | a resistive foot under the first lead stage, slower at hot | tt span 11.9 dB, but code 0 fell below the floor at ss_cold and ff_cold; these runs kept every corner at 1.20 V by a deck error, so only the tt figure stands at its corner's supply |
 
 ## What stands
 
@@ -36,8 +36,8 @@ We kept attempt 4 with the stage-2 NMOS of each line at 2.1 um and code legs of 
 puts code 0 above the floor at all four corners on the drawn core and keeps every step positive.
 In the CI run cg3_monotonic and duty_best are met at every corner, and the span reads 6.74 dB at
 tt, 2.15 dB at ss_hot, 3.00 dB at ss_cold and 11.12 dB at ff_cold, with code 0 at 0.019, 0.045,
-0.045 and 0.0064 of a period. The slow corners at 1.08 V are far wider than the scratch runs
-showed, because those runs kept the supply at 1.20 V by mistake until the last round. The span
+0.045 and 0.0064 of a period. The slow corners at 1.08 V came out far wider than the last scratch
+runs (attempt 5 and the sizing after it) had shown, because those kept the supply at 1.20 V. The span
 row stays open in signoff/pending.
 
 A fix needs the code-0 overlap to be measured against the switch itself: a replica that sees
