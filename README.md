@@ -178,9 +178,11 @@ and the post script, on this 8-core machine):
 | loop | two .ac sweeps | 1.5 s |
 
 These times are from the first circuit. The revised path has more stages and the extracted
-core, and the spec check of the whole circuit took 781 s of wall time on 8 cores in the CI run
-above (the 20 balance samples, the four corners of every other bench and the planted driver
-fault at two corners, 245 s). The drawn core's own sign-off takes about 20 s.
+core. The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 1159 s of
+wall time: 869 s for the spec check of the whole circuit (the 20 balance samples and the four
+corners of every other bench), 267 s for the planted driver fault at the two slow corners, and
+about 20 s for the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and
+SIGNOFF OPEN for upmix, with only the rows of `signoff/pending` open.
 
 ## Documents
 
