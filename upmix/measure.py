@@ -54,12 +54,16 @@ def pulses(time, gate, start, stop):
     return falls[: len(rises)], rises
 
 
+def offset(starts_a, starts_b):
+    """Mean of each B start less the A start before it, less half a period, in seconds."""
+    return np.mean([(b - starts_a[starts_a < b][-1]) - PERIOD / 2 for b in starts_b if np.any(starts_a < b)])
+
+
 def timing(time, gate_a, gate_b, start, stop):
     """Mean width of A and B pulses, and B's start minus A's start less half a period, in seconds."""
     start_a, end_a = pulses(time, gate_a, start, stop)
     start_b, end_b = pulses(time, gate_b, start, stop)
-    offset = np.mean([(b - start_a[start_a < b][-1]) - PERIOD / 2 for b in start_b if np.any(start_a < b)])
-    return np.mean(end_a - start_a), np.mean(end_b - start_b), offset
+    return np.mean(end_a - start_a), np.mean(end_b - start_b), offset(start_a, start_b)
 
 
 def duty(time, square, start, stop):
@@ -191,11 +195,10 @@ def angle_gen_widths(folder):
         late = (start + 6e-9, start + 10e-9)
         rises_a, width_a = overlaps(time, columns["v(lo_t)"], columns["v(lo_tdn)"], *late)
         rises_b, width_b = overlaps(time, columns["v(lo_c)"], columns["v(lo_cdn)"], *late)
-        offset = np.mean([(b - rises_a[rises_a < b][-1]) - PERIOD / 2 for b in rises_b if np.any(rises_a < b)])
         _, early = overlaps(time, columns["v(lo_t)"], columns["v(lo_tdn)"], start + 2e-9, start + 3e-9)
         show(f"width_a_ps_{code}", 1e12 * np.mean(width_a))
         show(f"width_b_ps_{code}", 1e12 * np.mean(width_b))
-        show(f"offset_ps_{code}", 1e12 * offset)
+        show(f"offset_ps_{code}", 1e12 * offset(rises_a, rises_b))
         show(f"settle_ps_{code}", 1e12 * (np.mean(early) - np.mean(width_a)))
         show(f"idd_ua_{code}", -1e6 * tones.average(time, columns["i(vdut)"], *late))
 
