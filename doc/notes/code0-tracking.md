@@ -20,7 +20,8 @@ ff_cold, or the span at ss_hot, depending on where the overlap was set.
 ## Attempts
 
 All were scratch netlists of angle_gen, driver and mixer_core run by the codes bench at tt,
-ss_cold, ss_hot and ff_cold.
+ss_cold, ss_hot and ff_cold. Attempts 1 to 4 simulated the schematic core with 32u NAND2
+stacks; attempt 5 used the extracted core with the 48u stacks.
 
 | attempt | what it changed | result |
 |---|---|---|

@@ -3,7 +3,7 @@
 The revised plan allows each stage position's starving device to be shared by the two delay
 lines, which removes its current mismatch from the A/B width difference. We tried that first
 (one NMOS for both first stages, one PMOS for both second stages) in a scratch netlist of
-angle_gen, the driver and the core at tt.
+angle_gen, the driver and the core at tt (schematic, kit models).
 
 ## What failed
 
