@@ -158,8 +158,9 @@ run outside CI, as the notes describe.
      - moderate
      - The near-threshold bias vbx is filtered at its source (3.6 pF with its divider, 25 ns).
        The vdd_f filter is 17.4 ohm, so its drop stays under 40 mV at ff_cold. Before the vbx
-       filter the spur read -29.2 dBc at ss_cold; with it the CI run reads -30.04 dBc, met by
-       0.04 dB only, and the path moves 0.288 ps/mV at the pin there, above the plan's 0.19.
+       filter the spur read -29.2 dBc at ss_cold; with it and the later code-leg sizing the CI
+       run reads -30.04 dBc, met by 0.04 dB only (note "Ripple spur at ss_cold with the
+       near-threshold line stage"), and the path moves 0.288 ps/mV at the pin there, above the plan's 0.19.
      - Runs now: the ripple bench at every corner prints ``spur_dbc`` and
        ``path_ps_per_mv``.
    * - C6
