@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists layout picture test check sideband signoff clean
+.PHONY: all setup netlists layout picture plots records test check sideband signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -40,6 +40,15 @@ picture: doc/mixer_core_layout.png
 
 doc/mixer_core_layout.png: build/mixer_core.gds layout/render.py
 	$(PYTHON_KLAYOUT) layout/render.py $< $@
+
+# datasheet plots and the model's records, from the run folder of the last `make check`
+RUNS = build/signoff/upmix/spec
+
+plots:
+	$(PYTHON) -m upmix.plots $(RUNS) doc
+
+records:
+	$(PYTHON) -m upmix.records $(RUNS) doc/records
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:

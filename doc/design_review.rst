@@ -166,17 +166,24 @@ run outside CI, as the notes describe.
    * - C6
      - The carrier holds but the stretch does not, and the contributors were not ranked.
      - moderate
-     - Not done: the mm_ok ranking in a scratch copy was not run in this round; it stays in
-       ``signoff/pending``.
-     - Runs now: the balance bench, carrier and carrier_stretch rows.
+     - Ranked with mm_ok=0 on all but one group, same seeds, extracted core. The core
+       switches alone give the whole carrier (-30.5 dBc worst of 20 against -31.1 dBc with
+       every device), the feet -43.0 dBc, and the blocks ahead of the core leave it at the
+       systematic -76 dBc. The switches mismatch through the kit's 2 nm length variation per
+       finger, so the stretch would take about nine times the fingers or a longer switch, and
+       the core was not changed (note "The carrier comes from the core switches").
+     - Runs now: the balance bench, carrier and carrier_stretch rows. The ranking ran once,
+       outside CI.
    * - C7
      - The LO duty follows the MOS skew (49.11 % at sf, 50.94 % at fs).
      - serious
-     - Not fixed. A duty loop around lo_input was tried and could not be both stable and
-       fast enough (note "LO duty follows the MOS skew"). The new splitter keeps the A and B
-       widths free of it, but the offset still carries it.
-     - Run once outside CI: the codes bench's offset at the sf and fs crossings
-       (``doc/notes/crossings.md``). Open in ``signoff/pending``.
+     - Not fixed. A duty loop around lo_input could not be both stable and fast enough, and
+       a splitter sized to track the skew removed 7 ps of the 26 ps sf-to-fs spread for 37 ps
+       of extra delay (note "LO duty follows the MOS skew"). At the switch gates the offset
+       is -13.4 ps at sf and +12.4 ps at fs, and lo2 is -36.2 and -37.3 dB against the -35 dB
+       row. A duty-free input stage is the next step.
+     - Run outside CI: the startup bench's duty and the balance deck at sf and fs (note
+       "Crossings" and note "LO duty follows the MOS skew"). Open in ``signoff/pending``.
    * - C8
      - The starved delay followed the resistor corner; the crossings with passives against
        transistors lost codes 0 to 3 or the span.
@@ -184,7 +191,7 @@ run outside CI, as the notes describe.
      - Code 0 is set mainly by logic stages and the near-threshold last stage, not by the
        resistor. The code range still follows rppd.
      - Run once outside CI: the codes bench at ss with bcs passives and ff with wcs passives
-       (``doc/notes/crossings.md``).
+       (note "Crossings").
    * - V1
      - Four starving devices of 2.2 and 4.4 um² give about 5.5 ps of width σ.
      - serious
@@ -229,7 +236,7 @@ run outside CI, as the notes describe.
        corner only.
      - moderate
      - Removed at its root by N3: the widths do not pass through the splitter's skew.
-     - Run once outside CI: width_a and width_b at sf and fs (``doc/notes/crossings.md``).
+     - Run once outside CI: width_a and width_b at sf and fs (note "Crossings").
    * - N1
      - Foot stacks in one fixed order (ga_n on top) make A and B different: -28.5 dB of
        2fLO at D near 0.01 with ideal, matched squares.

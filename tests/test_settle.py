@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from upmix.settle import PERIOD, RAMP_END, SettleError, main, read_wave, startup
+from upmix.settle import LO_COLUMN, PERIOD, RAMP_END, SUPPLY_COLUMN, SettleError, main, startup
+from upmix.tones import ToneError, read_wave
 
 EDGE = 20e-12
 STEP = 1e-12
@@ -82,7 +83,7 @@ def test_lo_that_stops_toggling_fails():
 
 def test_file_round_trip_and_printout(tmp_path, capsys):
     path = write_wave(tmp_path / "startup.txt", *square([0.5] * 30))
-    time, columns = read_wave(path)
+    time, columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
     assert len(time) == len(columns["v(lo)"]) == len(columns["v(vdd_f)"])
 
     main([str(path)])
@@ -92,24 +93,26 @@ def test_file_round_trip_and_printout(tmp_path, capsys):
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(SettleError, match="cannot read"):
+    with pytest.raises(ToneError, match="cannot read"):
         read_wave(tmp_path / "startup.txt")
     with pytest.raises(SystemExit, match="settle: .*cannot read"):
         main([str(tmp_path / "startup.txt")])
 
 
 @pytest.mark.parametrize("text, message", [
-    ("", "no header"),
-    (" 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "no header"),
+    ("", "empty"),
+    (" 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "does not begin with 'time'"),
     (" time v(lo)\n 0.0 0.0\n 1e-12 0.1\n", "no column v\\(vdd_f\\)"),
     (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 garbage 0.1\n", "not numeric"),
     (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1\n", "line 3"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n", "at least two rows"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n", "only 1 data rows"),
     (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 0.0 0.1 0.1\n", "time does not increase"),
     (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 nan 0.1\n", "not finite"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "startup.txt"
     path.write_text(text)
-    with pytest.raises(SettleError, match=message):
-        read_wave(path)
+    with pytest.raises(ToneError, match=message):
+        read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
+    with pytest.raises(SystemExit, match=message):
+        main([str(path)])

@@ -131,6 +131,7 @@ def switch_table(folder):
 
 
 def codes(folder):
+    """Print the figures of each code, and return cg3 in dB and the effective conduction per code."""
     table = switch_table(folder)
     time, columns = tones.read_wave(folder / "codes.txt", CODES_START, CODES_START + 150e-9)
     out, baseband = columns["out_diff"], columns["bb_diff"]
@@ -156,6 +157,7 @@ def codes(folder):
         show("cg3_step_min_db", min(np.diff(gains)))
         show("cg3_span_db", gains[7] - gains[0])
     show("duty_best", shares[7])
+    return gains, shares
 
 
 def balance(folder):

@@ -30,15 +30,18 @@ def codes(runs, out):
     figure, (gain, duty) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
         values = {}
-        for line in (runs / "codes" / corner / "post.log").read_text().splitlines():
+        for line in (runs / "codes" / corner / "command.log").read_text().splitlines():
             name, _, value = line.partition(" = ")
-            values[name] = float(value)
+            if value:
+                values[name] = float(value)
         cg3 = [values[f"cg3_db_{code}"] for code in range(8)]
+        fitted = [values[f"model_cg3_db_{code}"] for code in range(8)]
         shares = [values[f"duty_{code}"] for code in range(8)]
         live = [code for code in range(8) if shares[code] >= 0.005]
-        gain.plot(live, [cg3[code] for code in live], "o-", label=corner)
+        line, = gain.plot(live, [cg3[code] for code in live], "o-", label=corner)
+        gain.plot(range(8), fitted, "x--", color=line.get_color())
         duty.plot(range(8), shares, "o-", label=corner)
-    gain.set(xlabel="code", ylabel="cg3 (dB)", title="Third-harmonic gain (codes that conduct)")
+    gain.set(xlabel="code", ylabel="cg3 (dB)", title="cg3, transistors (o) and model (x)")
     duty.axhline(1 / 6, color="grey", linestyle="--")
     duty.set(xlabel="code", ylabel="effective duty", title="Effective conduction")
     duty.legend(fontsize=8)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .measure import crossings
+from .tones import ToneError, read_wave
 
 PERIOD = 1 / 800e6
 RAMP_END = 10e-9
@@ -22,32 +23,6 @@ SUPPLY_COLUMN = "v(vdd_f)"
 
 class SettleError(ValueError):
     """A waveform that cannot give a start-up time."""
-
-
-def read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN)):
-    """Time and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    except OSError as error:
-        raise SettleError(f"{path}: cannot read the waveform ({error.strerror})") from None
-    if not lines or lines[0][0] != "time":
-        raise SettleError(f"{path}: no header line beginning with 'time' (are wr_singlescale and wr_vecnames set?)")
-
-    header = lines[0]
-    missing = [name for name in names if name not in header]
-    if missing:
-        raise SettleError(f"{path}: no column {', '.join(missing)} in the header {' '.join(header)}")
-    short = next((number for number, fields in enumerate(lines[1:], 2) if len(fields) != len(header)), None)
-    if short or len(lines) < 3:
-        raise SettleError(f"{path}: expected at least two rows of {len(header)} numbers" + f" (line {short})" * bool(short))
-    try:
-        data = np.array([[float(field) for field in fields] for fields in lines[1:]])
-    except ValueError:
-        raise SettleError(f"{path}: a data line is not numeric") from None
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise SettleError(f"{path}: the data hold a value that is not finite, or time does not increase")
-    return data[:, 0], {name: data[:, header.index(name)] for name in names}
 
 
 def periods(time, square, level):
@@ -86,9 +61,9 @@ def startup(time, lo, supply, ramp_end=RAMP_END):
 def main(arguments):
     path = Path(arguments[0] if arguments else Path(os.environ.get("SIGNOFF_DIR", ".")) / WAVE_FILE)
     try:
-        time, columns = read_wave(path)
+        time, columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
         delay, duty = startup(time, columns[LO_COLUMN], columns[SUPPLY_COLUMN])
-    except SettleError as error:
+    except (SettleError, ToneError) as error:
         sys.exit(f"settle: {error}")
     print(f"startup_ns = {delay * 1e9:.4g}")
     print(f"settled_duty_pct = {duty * 100:.4g}")

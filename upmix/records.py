@@ -1,0 +1,157 @@
+"""Records from the Fourier model, too long for CI: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER"""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import model, tones
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+# vdd_f filter of the top level at tt: 17.4 ohm into 32 x 38 pF of MOS decoupling
+FILTER_RC = 17.4 * 32 * 38e-12
+RIPPLE_AMPLITUDE = 10e-3
+
+
+def figures(path):
+    """The 'name = value' lines of a bench log."""
+    found = dict(re.findall(r"^(\S+) = (\S+)$", Path(path).read_text(), re.M))
+    return {name: float(value) for name, value in found.items()}
+
+
+def harmonics(parameters, code_entry, orders):
+    """Complex output harmonics of one code from the model, and the cg3 it gives."""
+    out_p, out_n = model.code_response(parameters, code_entry)
+    return [model.harmonic(out_p - out_n, k) for k in orders]
+
+
+def write_table(path, title, source, header, rows):
+    lines = [f"# {title}", "", source, "", "| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def codes(runs, out):
+    """cg3 and the sideband gain against code at every corner, transistors and model."""
+    rows = []
+    for corner in CORNERS:
+        values = figures(runs / "codes" / corner / "command.log")
+        for code in range(8):
+            rows.append([corner, str(code), f"{values[f'duty_{code}']:.4f}", f"{values[f'cg3_db_{code}']:.2f}",
+                         f"{values[f'model_cg3_db_{code}']:.2f}", f"{values[f'model_error_db_{code}']:+.2f}"])
+    write_table(out / "cg3_codes.md", "cg3 against code",
+                f"Transistor figures and model figures from the codes bench of the run in {runs} "
+                "(schematic leaves, extracted mixer_core), written by `make records`.",
+                ["corner", "code", "conduction", "cg3 transistors (dB)", "cg3 model (dB)", "model less transistors (dB)"], rows)
+
+
+def products(runs, out):
+    """fLO, 5fLO and 2fLO products against the wanted 3fLO tone, per code and corner, from the model."""
+    rows = []
+    for corner in CORNERS:
+        parameters = model.load_parameters(runs / "codes" / corner / "model_parameters.json")
+        sideband = figures(runs / "sideband" / corner / "post.log") if (runs / "sideband" / corner / "post.log").exists() else {}
+        for entry in parameters["codes"]:
+            first, second, third, fifth = harmonics(parameters, entry, (1, 2, 3, 5))
+            transistor = f"{sideband['flo_plus_dbc']:.1f}" if entry["code"] == 7 and "flo_plus_dbc" in sideband else ""
+            rows.append([corner, str(entry["code"]), f"{tones.db(abs(first) / abs(third)):.1f}", transistor,
+                         f"{tones.db(abs(fifth) / abs(third)):.1f}", f"{tones.db(abs(second) / abs(third)):.1f}"])
+    write_table(out / "products.md", "Products at the PA input",
+                f"Model output harmonics for a DC baseband, relative to the 3fLO tone, from the parameter files of the run "
+                f"in {runs}. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor "
+                "column is flo_plus_dbc of the sideband bench (code 7). Written by `make records`.",
+                ["corner", "code", "fLO +/- fBB (dBc)", "fLO + fBB, transistors (dBc)", "5fLO +/- fBB (dBc)",
+                 "2fLO, ideal balance (dBc)"], rows)
+
+
+def ripple(runs, out):
+    """Ripple spur against ripple frequency, from the path sensitivity of the ripple bench and the filter pole."""
+    frequencies = np.logspace(6, 8, 41)
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    rows = []
+    for corner in CORNERS:
+        values = figures(runs / "ripple" / corner / "post.log")
+        duty = figures(runs / "codes" / corner / "command.log")["duty_best"]
+        at_filter = values["path_ps_per_mv"] * 1e-9 / abs(1 / (1 + 2j * math.pi * tones.RIPPLE_FREQUENCY * FILTER_RC))
+        spurs = [model.ripple_spur_dbc(duty, at_filter * abs(1 / (1 + 2j * math.pi * f * FILTER_RC)), RIPPLE_AMPLITUDE)
+                 for f in frequencies]
+        axes.semilogx(frequencies / 1e6, spurs, label=corner)
+        for f, spur in zip(frequencies, spurs):
+            if round(math.log10(f) * 4) == math.log10(f) * 4:
+                rows.append([corner, f"{f / 1e6:.3g}", f"{spur:.1f}"])
+        rows.append([corner, "35 (ripple bench, transistors)", f"{values['spur_dbc']:.1f}"])
+    axes.axhline(-30, color="grey", linestyle="--")
+    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV supply ripple, model")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "ripple_spur.png", dpi=100)
+    write_table(out / "ripple_spur.md", "Ripple spur against frequency",
+                f"Model: pulse edges moved by the ripple bench's path_ps_per_mv (run in {runs}), referred through a "
+                f"single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns, for a 10 mV tone on vdd. "
+                "The tank is taken as flat within 100 MHz of 3fLO. Written by `make records`.",
+                ["corner", "ripple frequency (MHz)", "spur at 3fLO +/- f (dBc)"], rows)
+
+
+def lo2(runs, out):
+    """2fLO at the output against A/B offset and width difference, tt, best code, from the model."""
+    parameters = model.load_parameters(runs / "codes" / "tt" / "model_parameters.json")
+    entry = parameters["codes"][7]
+    samples = len(entry["gate_b"])
+    errors = np.arange(0, 16, 2) * 1e-12
+    rows = []
+    for kind in ("offset", "width difference"):
+        for error in errors:
+            shifted = dict(entry)
+            gate_b = np.asarray(entry["gate_b"])
+            step = error / model.PERIOD * samples
+            if kind == "offset":
+                shifted["gate_b"] = np.interp(np.arange(samples) - step, np.arange(samples), gate_b, period=samples).tolist()
+            else:
+                gate_a = np.asarray(entry["gate_a"])
+                shifted["gate_a"] = stretch(gate_a, error / 2 / model.PERIOD * samples).tolist()
+                shifted["gate_b"] = stretch(gate_b, -error / 2 / model.PERIOD * samples).tolist()
+            second, third = harmonics(parameters, shifted, (2, 3))
+            duty = figures(runs / "codes" / "tt" / "command.log")["duty_best"]
+            pair = model.lo2_db(duty, error if kind == "width difference" else 0.0, error if kind == "offset" else 0.0)
+            rows.append([kind, f"{error * 1e12:.0f}", f"{tones.db(abs(second) / abs(third)):.1f}", f"{pair:.1f}"])
+    write_table(out / "lo2_timing.md", "2fLO against A/B timing error",
+                f"Model at tt, code 7, from the parameter file of the run in {runs}: gate B moved late (offset) or "
+                "the pulses widened and narrowed by half the difference each, at mid-swing. The last column is the "
+                "switching function alone, before the tank. Written by `make records`.",
+                ["error", "size (ps)", "2fLO at the output (dB re 3fLO)", "2fLO of s(t) alone (dB)"], rows)
+
+
+def stretch(gate, samples):
+    """An active-low pulse waveform whose low part is widened by the given number of samples at its end."""
+    low = gate < 0.5 * (gate.max() + gate.min())
+    index = np.arange(gate.size)
+    end = index[low & ~np.roll(low, -1)]
+    if end.size != 1:
+        raise model.ModelError("the gate waveform does not hold exactly one pulse a period")
+    moved = np.where(index > end[0], index - samples, index)
+    return np.interp(moved, index, gate, period=gate.size)
+
+
+def main(arguments):
+    if len(arguments) != 2:
+        sys.exit("usage: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER")
+    runs, out = Path(arguments[0]), Path(arguments[1])
+    out.mkdir(parents=True, exist_ok=True)
+    try:
+        codes(runs, out)
+        ripple(runs, out)
+        products(runs, out)
+        lo2(runs, out)
+    except (OSError, KeyError, model.ModelError) as error:
+        sys.exit(f"records: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -84,14 +84,40 @@ load (150 ns for the small capacitor, 600 ns for the large one) and from a copy 
 bench with the new break, at tt, sf and fs only. The other corners, the supply sensitivity and
 the current of the candidate were not run. It added about 40 uA at tt.
 
+## Skew-tracking splitter tried
+
+The second attempt left lo_input alone and tried to make the splitter cancel the skew. Pulse A
+starts on a rising edge of lo through S1T (NMOS pull-down), the transmission gate and S2T, while
+pulse B starts on a falling edge of lo through S1C (PMOS pull-up), SMC (NMOS pull-down) and S2C.
+Slowing one of these edges should make the two branches answer the P/N skew differently. We ran
+the balance deck at 1.20 V and 27 °C with no mismatch (schematic leaves and schematic core,
+`tran` to 180 ns), at tt, sf and fs, with the splitter resized in a scratch netlist:
+
+| splitter | offset tt | offset sf | offset fs | sf less fs | lo2 at sf |
+|---|---|---|---|---|---|
+| as built | -1.05 ps | -13.44 ps | +12.40 ps | -25.8 ps | -36.2 dB |
+| S1T NMOS 0.5 um, S1C PMOS 1 um | -76.6 ps | -103.3 ps | -52.0 ps | -51.3 ps | -17.3 dB |
+| SMC NMOS 0.5 um | +35.8 ps | +27.5 ps | +46.2 ps | -18.7 ps | -30.7 dB |
+| 15 fF ideal load on the SMC output | | +31.8 ps | +52.0 ps | -20.2 ps | -29.3 dB |
+
+The offset is B start less A start less half a period at the switch gates. Weakening the first
+stage made the spread worse, because a slow edge into the next inverter moves with that
+inverter's trip point, and the trip point falls at sf. A slow falling edge into S2C goes the
+right way, but it removed only about 7 ps of the 26 ps spread for 37 ps of extra delay at tt, so
+a full cancel would need about 140 ps more in one branch, with its supply sensitivity and
+mismatch. We dropped the idea.
+
 ## Next step
 
-A correction that works has to have the same loop gain with and without the LO, or no loop at
-all. Two routes look worth a try. One senses the duty with a switched integrator clocked by lo,
-so that the loop gain no longer depends on the inverter gains. The other takes the duty out in
-the splitter, by starting pulses A and B from edges of the same polarity, as the design review
-suggests (Review of the first circuit, C7). Until then lo_input is unchanged and the row stays
-open.
+The LO duty cannot be held by sizing, and a correction through the self-bias loop has a loop
+gain that changes tenfold when the LO stops. Only the rising edges of t and c matter, because
+every pulse is cut from one of them. A pseudo-differential input stage that compares the coupled
+sine with its own mean, and starts A and B from the rising edges of its two outputs through
+identical chains, would put the two starts half a period apart by the symmetry of the sine,
+whatever the P/N skew. The other route is an edge-sensed loop: a latch set by the A start and
+reset by the B start, its two outputs averaged against each other, and a differential delay trim
+in the splitter, which has no loop at all while the LO is stopped. Both change the ports of
+lo_input and its benches, and neither was started. lo_input is unchanged and the item stays open.
 
 ## Benches
 
