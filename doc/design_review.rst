@@ -53,9 +53,9 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        a period over its full-on value). Code 0 is a pulse of about 40 ps at ss_cold that
        conducts at every corner.
      - Runs now: the codes bench prints the effective conduction of every code at every
-       corner, and ``dead_codes``. Codes 0 and 1 do not conduct at ss_hot and ss_cold,
-       because the driver chain swallows pulses under about 100 ps, so R4 is still open
-       there. Not built yet: the Fourier model and the model_agreement row.
+       corner, ``dead_codes``, and the model's cg3 beside the transistors' with
+       ``model_error_db`` (model_agreement row). Every code conducts at every corner since
+       the pulses are cut at the switch gates (C1).
    * - R5
      - The switches load the tank to a Q near 3, which rejects 2fLO by only 8.6 dB, and the
        old LO duty allowance alone nearly filled the A/B offset budget.
@@ -91,22 +91,27 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        model misses by about 10 dB at code 0.
      - serious
      - The codes bench measures the effective conduction with the switch source at vcm and
-       at vcm +/- 100 mV, so the model can take both.
-     - Runs now: ``duty_hi_K`` and ``duty_lo_K`` of the codes bench at every corner. Not built
-       yet: the model's use of them and its comparison at code 0, ss_cold.
+       at vcm +/- 100 mV. The model goes further and solves each switch at its own pin
+       voltage from a table of current against gate, drain and source (V4).
+     - Runs now: ``duty_hi_K`` and ``duty_lo_K`` of the codes bench, and ``model_error_db_0``
+       at every corner (-0.33 dB at ss_cold and -0.38 dB at ss_hot in a run of the codes
+       bench outside CI).
    * - S2
      - No bench holds the extracted mixer core to the carrier or gain rows, so a 3 fF
        asymmetry in the crossed A/B wiring (carrier near -28 dBc) would pass.
      - serious
-     - The mixer_core configuration will run the sideband and balance benches on the whole
-       circuit with the extracted core, held to the same limits.
-     - Not built yet: the layout and that configuration (listed in ``signoff/pending``).
+     - mixer_core is drawn, and signoff/upmix.toml gives it its layout key, so every bench
+       of the whole circuit, sideband and balance included, runs the extracted core against
+       the same limits. The coupling terms of the crossed wiring are printed from the
+       extracted netlist.
+     - Runs now: every row of signoff/upmix.toml on the extracted core, and the
+       gate_coupling and input_coupling rows of signoff/mixer_core.toml.
 
 Review of the first circuit and of the revised plan
 ---------------------------------------------------
 
 The first circuit's CI run and a reading of the revised plan gave the findings C1 to C8 and V1
-to V8 (V4 belongs to the Fourier model and comes with it). Building the revised path gave five
+to V8 (V4 came with the Fourier model). Building the revised path gave five
 more, N1 to N5. Figures named "CI run" are from the last ``signoff run`` of the whole circuit on
 the extracted mixer_core, which the README tabulates; figures named "scratch" come from netlists
 run outside CI, as the notes describe.
@@ -210,6 +215,19 @@ run outside CI, as the notes describe.
        near-threshold last stage of each line.
      - Runs now: the codes bench at ss_cold and ff_cold prints ``duty_0``: 0.045 and 0.0064
        in the CI run.
+   * - V4
+     - One effective width per code missed the first circuit's code 0 by 3.7 dB.
+     - serious
+     - The plan's fix, each switch's conductance at its own source level with the recorded
+       common mode, is not enough here. The outputs' common mode swings from -0.22 V to
+       1.12 V, so each switch turns on with about 1 V across it. A linear conductance model
+       read 0.9 to 1.7 dB low. The model now solves the core as a nonlinear periodic circuit
+       from device tables, gate charge and the outputs' capacitance against voltage, all
+       taken at the same corner by the codes bench (note "A linear switch model reads 1.5 dB
+       low"). The gate waveforms come from the codes transient itself. Code 0 agreed first
+       at ss_cold and ss_hot (-0.33 and -0.38 dB).
+     - Runs now: ``model_error_db`` of the codes bench at every corner (model_agreement
+       row), 0.46 to 0.62 dB in a run of the bench outside CI.
    * - V5
      - Mirroring NAND A onto NAND B doubles the coupling term.
      - serious

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from upmix.model import (PERIOD, ModelError, code_cg3, code_figures, core_response, foot_current, formula_gain,
+from upmix.model import (gate_charge, PERIOD, ModelError, code_cg3, code_figures, core_response, foot_current, formula_gain,
                          harmonic, ideal_third, load_parameters, loaded_gain, lo2_db, main, model_cg3,
                          periodic_response, pulse_pair, pulse_terms, pulse_train, resample, ripple_spur_dbc,
                          switch_current)
@@ -553,6 +553,71 @@ BAD_TABLES = [
     ("negative_c_pin", lambda p: p.__setitem__("c_pin", -1e-15), "c_pin must be positive"),
     ("no_axis", lambda p: p["switch_iv"].pop("drain"), "no key 'switch_iv.drain'"),
 ]
+
+
+COUPLING = {"gate": np.linspace(-0.3, 1.5, 19), "switch_drain": np.linspace(20e-15, 10e-15, 19),
+            "switch_source": np.linspace(22e-15, 11e-15, 19), "foot_drain": np.linspace(1e-15, 17e-15, 19)}
+
+
+def test_gate_charge_returns_over_a_period_and_follows_its_capacitance():
+    gate_a, gate_b = gate_wave(0.0, 0.1, samples=2000), gate_wave(PERIOD / 2, 0.1, samples=2000)
+    charge = gate_charge(COUPLING, gate_a, gate_b)
+    assert charge.shape == (2000, 4)
+
+    # every pulse pushes and pulls the same charge, so the charge is periodic and both outputs see it alike
+    assert np.ptp(charge[:, 0]) > 0
+    assert charge[:, 0] == pytest.approx(charge[:, 1], abs=1e-24)
+    assert charge[:, 2] == pytest.approx(charge[:, 3], abs=1e-24)
+
+    # from 0 V to 1.2 V a gate moves the integral of its capacitance: output side (switch and foot)
+    # of one pulse, the other gate held high
+    held = np.full(1, 1.2)
+    swing = gate_charge(COUPLING, held, held)[0, 0] - gate_charge(COUPLING, np.zeros(1), held)[0, 0]
+    expected = np.trapezoid(np.interp(np.linspace(0, 1.2, 1201), COUPLING["gate"],
+                                      COUPLING["switch_drain"] + COUPLING["foot_drain"]), dx=0.001)
+    assert swing == pytest.approx(expected, rel=1e-3)
+
+
+def test_gate_charge_keeps_the_core_odd_in_vbb():
+    gate_a, gate_b = gate_wave(0.0, 0.1, samples=2000), gate_wave(PERIOD / 2, 0.1, samples=2000)
+    injected = gate_charge(COUPLING, gate_a, gate_b)
+    still = core_response(gate_a, gate_b, SWITCH_IV, FOOT_IV, TANK, 5e-14, R_SOURCE, VCM, 0.0, injected=injected)
+    assert np.max(np.abs(still["out_p"] - still["out_n"])) < 1e-9
+    plain = core(vbb=0.0)
+    assert np.ptp(still["out_p"]) > np.ptp(plain["out_p"]) + 0.01
+
+
+def test_flat_capacitance_curve_equals_the_fixed_c_out():
+    gate_a, gate_b = gate_wave(0.0, 0.1, samples=2000), gate_wave(PERIOD / 2, 0.1, samples=2000)
+    fixed = core_response(gate_a, gate_b, SWITCH_IV, FOOT_IV, TANK, 5e-14, R_SOURCE, VCM, VBB)
+    curve = ([-0.5, 0.5, 1.5], [TANK["c_out"]] * 3)
+    tank = dict(TANK, c_out=1e-18)
+    flat = core_response(gate_a, gate_b, SWITCH_IV, FOOT_IV, tank, 5e-14, R_SOURCE, VCM, VBB, c_out_curve=curve)
+    assert flat["out_p"] == pytest.approx(fixed["out_p"], abs=2e-5)
+
+    # a larger capacitance at low voltage slows the outputs where they sit between pulses
+    heavy = core_response(gate_a, gate_b, SWITCH_IV, FOOT_IV, tank, 5e-14, R_SOURCE, VCM, VBB,
+                          c_out_curve=([-0.5, 0.5, 1.5], [2 * TANK["c_out"], TANK["c_out"], TANK["c_out"]]))
+    assert np.ptp(heavy["out_p"]) < np.ptp(fixed["out_p"]) - 0.01
+
+
+BAD_EXTRAS = [
+    ("curve_length", lambda p: p.__setitem__("c_out_curve", {"voltage": [0, 1, 2], "capacitance": [5e-14, 5e-14]}),
+     "c_out_curve needs increasing voltages"),
+    ("curve_order", lambda p: p.__setitem__("c_out_curve", {"voltage": [0, 2, 1], "capacitance": [5e-14] * 3}),
+     "c_out_curve needs increasing voltages"),
+    ("coupling_length", lambda p: p.__setitem__("gate_coupling", dict(
+        {key: value.tolist() for key, value in COUPLING.items()}, foot_drain=[1e-15] * 5)), "lists differ in length"),
+    ("coupling_negative", lambda p: p.__setitem__("gate_coupling", dict(
+        {key: value.tolist() for key, value in COUPLING.items()}, switch_drain=[-1e-15] * 19)), "capacitance is negative"),
+]
+
+
+@pytest.mark.parametrize("name, change, message", BAD_EXTRAS, ids=[case[0] for case in BAD_EXTRAS])
+def test_bad_curve_or_coupling_fails_with_its_name(tmp_path, name, change, message):
+    path = write_parameters(tmp_path / f"{name}.json", spoil(table_parameters(), change))
+    with pytest.raises(ModelError, match=message):
+        load_parameters(path)
 
 
 @pytest.mark.parametrize("name, change, message", BAD_TABLES, ids=[case[0] for case in BAD_TABLES])

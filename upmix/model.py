@@ -577,10 +577,10 @@ def gate_charge(coupling, gate_a, gate_b):
     return np.column_stack([output, output, pin, pin])
 
 
-def code_figures(parameters, code_entry, samples=SAMPLES):
-    """cg3 in dB of one code and its effective conduction, from the device tables when the file has
-    them and from the switch conductance table when not. The device solve adds the output common
-    mode (mean and 2fLO peak), the mean dip of the pins below their sources and the lowest bb_p."""
+def code_response(parameters, code_entry, samples=SAMPLES):
+    """out_p and out_n over one period for one code: the core solved from its device tables when the
+    file has them, and the linear conductance network when not. The device solve also returns bb_p
+    and bb_n."""
     table = parameters["switch_table"]
     vbb = parameters["vbb"]
 
@@ -588,37 +588,48 @@ def code_figures(parameters, code_entry, samples=SAMPLES):
         return np.interp(gate, table["gate"], table[level])
 
     gate_a, gate_b = resample(code_entry["gate_a"], samples), resample(code_entry["gate_b"], samples)
-    full_on = switch("mid", 0.0)
-    figures = {"conduction": float(np.mean(switch("mid", gate_a)) / full_on)}
-
     if "switch_iv" in parameters:
         try:
-            response = core_response(gate_a, gate_b, parameters["switch_iv"], parameters["foot_iv"],
-                                     parameters["tank"], parameters["c_pin"], parameters["r_source"],
-                                     parameters["vcm"], vbb, 1 / parameters["lo_frequency"],
-                                     gate_charge(parameters.get("gate_coupling"), gate_a, gate_b),
-                                     parameters.get("c_out_curve"))
+            return core_response(gate_a, gate_b, parameters["switch_iv"], parameters["foot_iv"],
+                                 parameters["tank"], parameters["c_pin"], parameters["r_source"],
+                                 parameters["vcm"], vbb, 1 / parameters["lo_frequency"],
+                                 gate_charge(parameters.get("gate_coupling"), gate_a, gate_b),
+                                 parameters.get("c_out_curve"))
         except ModelError as error:
             raise ModelError(f"code {code_entry['code']}: {error}") from None
-        out_p, out_n = response["out_p"], response["out_n"]
+
+    # The tables were taken with the switch source 100 mV from vcm, which is where the pins sit
+    # for vbb = +/-200 mV, so the switches on the higher pin read 'hi' and the others 'lo'.
+    # The feet hold the outputs only while neither pulse is on.
+    high, low = ("hi", "lo") if vbb > 0 else ("lo", "hi")
+    full_on = switch("mid", 0.0)
+    on_a = np.clip(switch("mid", gate_a) / full_on, 0, 1)
+    on_b = np.clip(switch("mid", gate_b) / full_on, 0, 1)
+    feet = parameters["g_feet"] * (1 - on_a) * (1 - on_b)
+    out_p, out_n = periodic_response(switch(high, gate_a), switch(high, gate_b), switch(low, gate_b),
+                                     switch(low, gate_a), parameters["tank"], parameters["r_source"],
+                                     parameters["vcm"], vbb, feet, feet, 1 / parameters["lo_frequency"])
+    return {"out_p": out_p, "out_n": out_n}
+
+
+def code_figures(parameters, code_entry, samples=SAMPLES):
+    """cg3 in dB of one code and its effective conduction. The device solve adds the output common
+    mode (mean and 2fLO peak), the mean dip of the pins below their sources and the lowest bb_p."""
+    table = parameters["switch_table"]
+    gate_a = resample(code_entry["gate_a"], samples)
+    full_on = np.interp(0.0, table["gate"], table["mid"])
+    figures = {"conduction": float(np.mean(np.interp(gate_a, table["gate"], table["mid"])) / full_on)}
+
+    response = code_response(parameters, code_entry, samples)
+    out_p, out_n = response["out_p"], response["out_n"]
+    if "bb_p" in response:
         common_mode = (out_p + out_n) / 2
         dip = parameters["vcm"] - (response["bb_p"] + response["bb_n"]) / 2
         figures.update(common_mode_mean=float(np.mean(common_mode)),
                        common_mode_2lo=float(abs(harmonic(common_mode, 2))),
                        pin_dip=float(np.mean(dip)), bb_p_low=float(np.min(response["bb_p"])))
-    else:
-        # The tables were taken with the switch source 100 mV from vcm, which is where the pins sit
-        # for vbb = +/-200 mV, so the switches on the higher pin read 'hi' and the others 'lo'.
-        # The feet hold the outputs only while neither pulse is on.
-        high, low = ("hi", "lo") if vbb > 0 else ("lo", "hi")
-        on_a = np.clip(switch("mid", gate_a) / full_on, 0, 1)
-        on_b = np.clip(switch("mid", gate_b) / full_on, 0, 1)
-        feet = parameters["g_feet"] * (1 - on_a) * (1 - on_b)
-        out_p, out_n = periodic_response(switch(high, gate_a), switch(high, gate_b), switch(low, gate_b),
-                                         switch(low, gate_a), parameters["tank"], parameters["r_source"],
-                                         parameters["vcm"], vbb, feet, feet, 1 / parameters["lo_frequency"])
 
-    cg3 = abs(harmonic(out_p - out_n, 3)) / (2 * abs(vbb))
+    cg3 = abs(harmonic(out_p - out_n, 3)) / (2 * abs(parameters["vbb"]))
     if not cg3 > 0:
         raise ModelError(f"code {code_entry['code']} gives no 3fLO tone")
     figures["cg3_db"] = 20 * math.log10(cg3)

@@ -27,9 +27,9 @@ def figures(path):
 
 
 def harmonics(parameters, code_entry, orders):
-    """Complex output harmonics of one code from the model, and the cg3 it gives."""
-    out_p, out_n = model.code_response(parameters, code_entry)
-    return [model.harmonic(out_p - out_n, k) for k in orders]
+    """Complex harmonics of the differential output of one code, from the model."""
+    response = model.code_response(parameters, code_entry)
+    return [model.harmonic(response["out_p"] - response["out_n"], k) for k in orders]
 
 
 def write_table(path, title, source, header, rows):

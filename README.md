@@ -18,7 +18,7 @@ the tank is not shorted.
 ## Block diagram
 
 ```
-            vdd ──[rppd 29.5 Ω]──┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
+            vdd ──[rppd 17.4 Ω]──┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
                                  │
  lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n ─► PA input
  (800 MHz  (Cc, self-biased  (splitter, two leads,         (four identical      (two NAND2 narrowers,   (8 nH, 250 fF + trim,
