@@ -555,6 +555,7 @@ def load_parameters(path):
 
 def resample(wave, samples):
     """One period of a waveform, linearly interpolated onto samples points."""
+    wave = np.asarray(wave, dtype=float)
     return np.interp(np.arange(samples) / samples, np.arange(wave.size) / wave.size, wave, period=1.0)
 
 

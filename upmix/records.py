@@ -68,7 +68,7 @@ def products(runs, out):
                 f"in {runs}. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor "
                 "column is flo_plus_dbc of the sideband bench (code 7). Written by `make records`.",
                 ["corner", "code", "fLO +/- fBB (dBc)", "fLO + fBB, transistors (dBc)", "5fLO +/- fBB (dBc)",
-                 "2fLO, ideal balance (dBc)"], rows)
+                 "2fLO from the recorded gates (dBc)"], rows)
 
 
 def ripple(runs, out):
@@ -86,6 +86,8 @@ def ripple(runs, out):
         for f, spur in zip(frequencies, spurs):
             if round(math.log10(f) * 4) == math.log10(f) * 4:
                 rows.append([corner, f"{f / 1e6:.3g}", f"{spur:.1f}"])
+        at_bench = model.ripple_spur_dbc(duty, values["path_ps_per_mv"] * 1e-9, RIPPLE_AMPLITUDE)
+        rows.append([corner, "35 (model)", f"{at_bench:.1f}"])
         rows.append([corner, "35 (ripple bench, transistors)", f"{values['spur_dbc']:.1f}"])
     axes.axhline(-30, color="grey", linestyle="--")
     axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV supply ripple, model")
@@ -95,7 +97,9 @@ def ripple(runs, out):
     write_table(out / "ripple_spur.md", "Ripple spur against frequency",
                 f"Model: pulse edges moved by the ripple bench's path_ps_per_mv (run in {runs}), referred through a "
                 f"single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns, for a 10 mV tone on vdd. "
-                "The tank is taken as flat within 100 MHz of 3fLO. Written by `make records`.",
+                "The tank is taken as flat within 100 MHz of 3fLO. The model moves every edge together (phase "
+                "modulation), while the transistors also modulate the widths, so it reads low where the two meet at "
+                "35 MHz. Written by `make records`.",
                 ["corner", "ripple frequency (MHz)", "spur at 3fLO +/- f (dBc)"], rows)
 
 
