@@ -43,12 +43,13 @@ doc/mixer_core_layout.png: build/mixer_core.gds layout/render.py
 
 # datasheet plots and the model's records, from the run folder of the last `make check`
 RUNS = build/signoff/upmix/spec
+RUN_NAME ?= the last signoff run
 
 plots:
 	$(PYTHON) -m upmix.plots $(RUNS) doc
 
 records:
-	$(PYTHON) -m upmix.records $(RUNS) doc/records
+	$(PYTHON) -m upmix.records $(RUNS) doc/records "$(RUN_NAME)"
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:

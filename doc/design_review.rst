@@ -94,8 +94,7 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        at vcm +/- 100 mV. The model goes further and solves each switch at its own pin
        voltage from a table of current against gate, drain and source (V4).
      - Runs now: ``duty_hi_K`` and ``duty_lo_K`` of the codes bench, and ``model_error_db_0``
-       at every corner (-0.33 dB at ss_cold and -0.38 dB at ss_hot in a run of the codes
-       bench outside CI).
+       at every corner (-0.33 dB at ss_cold and -0.38 dB at ss_hot in the CI run).
    * - S2
      - No bench holds the extracted mixer core to the carrier or gain rows, so a 3 fF
        asymmetry in the crossed A/B wiring (carrier near -28 dBc) would pass.
@@ -112,7 +111,8 @@ Review of the first circuit and of the revised plan
 
 The first circuit's CI run and a reading of the revised plan gave the findings C1 to C8 and V1
 to V8 (V4 came with the Fourier model). Building the revised path gave five
-more, N1 to N5. Figures named "CI run" are from the last ``signoff run`` of the whole circuit on
+more, N1 to N5, and the model and the datasheet two more, N6 and N7. Figures named "CI run"
+are from the last ``signoff run`` of the whole circuit on
 the extracted mixer_core, which the README tabulates; figures named "scratch" come from netlists
 run outside CI, as the notes describe.
 
@@ -227,7 +227,7 @@ run outside CI, as the notes describe.
        low"). The gate waveforms come from the codes transient itself. Code 0 agreed first
        at ss_cold and ss_hot (-0.33 and -0.38 dB).
      - Runs now: ``model_error_db`` of the codes bench at every corner (model_agreement
-       row), 0.46 to 0.62 dB in a run of the bench outside CI.
+       row), 0.46 to 0.62 dB in the CI run.
    * - V5
      - Mirroring NAND A onto NAND B doubles the coupling term.
      - serious
@@ -288,3 +288,19 @@ run outside CI, as the notes describe.
      - Five attempts recorded in the note "Code 0 does not track the switch turn-on over
        temperature"; the design keeps every code alive and the steps positive instead.
      - Runs now: the codes bench. cg3_span stays open with its figures.
+   * - N6
+     - With the LO stopped the circuit draws 219 uA (ss_cold) to 1288 uA (ff_cold), because the
+       self-biased input inverter and the chains behind it rest near their trip points, and
+       there is no power-down input.
+     - moderate
+     - Not changed. The datasheet states the current and that the supply must be switched off
+       to save it.
+     - Run outside CI: the standby bench at the four corners (``signoff sim``).
+   * - N7
+     - The vdd_f filter is one pole near 7.5 MHz, so supply ripple below it reaches the LO path
+       unfiltered. The model puts a 10 mV tone at 1 MHz at -19.8 dBc at ss_cold, while the
+       ripple row looks at 35 MHz only.
+     - moderate
+     - Not changed. The datasheet asks for less than about 2 mV of ripple below 10 MHz.
+     - Run outside CI: the record "Ripple spur against frequency" (``make records``), from
+       the path sensitivity of the CI run's ripple bench.

@@ -1,4 +1,4 @@
-"""Records from the Fourier model, too long for CI: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER"""
+"""Records from the Fourier model, too long for CI: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER [RUN_NAME]"""
 
 import math
 import re
@@ -38,21 +38,26 @@ def write_table(path, title, source, header, rows):
     path.write_text("\n".join(lines) + "\n")
 
 
-def codes(runs, out):
+def codes(runs, out, source):
     """cg3 and the sideband gain against code at every corner, transistors and model."""
     rows = []
     for corner in CORNERS:
         values = figures(runs / "codes" / corner / "command.log")
+        sideband = figures(runs / "sideband" / corner / "post.log")
         for code in range(8):
+            measured = f"{sideband['cg_db']:.2f}" if code == 7 else ""
             rows.append([corner, str(code), f"{values[f'duty_{code}']:.4f}", f"{values[f'cg3_db_{code}']:.2f}",
-                         f"{values[f'model_cg3_db_{code}']:.2f}", f"{values[f'model_error_db_{code}']:+.2f}"])
-    write_table(out / "cg3_codes.md", "cg3 against code",
-                f"Transistor figures and model figures from the codes bench of the run in {runs} "
-                "(schematic leaves, extracted mixer_core), written by `make records`.",
-                ["corner", "code", "conduction", "cg3 transistors (dB)", "cg3 model (dB)", "model less transistors (dB)"], rows)
+                         f"{values[f'model_cg3_db_{code}']:.2f}", f"{values[f'model_error_db_{code}']:+.2f}", measured])
+    write_table(out / "cg3_codes.md", "cg3 and the sideband gain against code",
+                f"Transistor figures and model figures from the codes bench of {source} "
+                "(schematic leaves, extracted mixer_core), written by `make records`. cg3 is the 3fLO tone over twice "
+                "the DC input, which equals the 2.41 GHz sideband gain of a baseband sine of the same peak, so the model's "
+                "cg3 is also its sideband gain. The last column is the sideband bench (code 7, 10 MHz sine).",
+                ["corner", "code", "conduction", "cg3 transistors (dB)", "cg3 model (dB)", "model less transistors (dB)",
+                 "sideband gain, transistors (dB)"], rows)
 
 
-def products(runs, out):
+def products(runs, out, source):
     """fLO, 5fLO and 2fLO products against the wanted 3fLO tone, per code and corner, from the model."""
     rows = []
     for corner in CORNERS:
@@ -64,14 +69,14 @@ def products(runs, out):
             rows.append([corner, str(entry["code"]), f"{tones.db(abs(first) / abs(third)):.1f}", transistor,
                          f"{tones.db(abs(fifth) / abs(third)):.1f}", f"{tones.db(abs(second) / abs(third)):.1f}"])
     write_table(out / "products.md", "Products at the PA input",
-                f"Model output harmonics for a DC baseband, relative to the 3fLO tone, from the parameter files of the run "
-                f"in {runs}. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor "
+                f"Model output harmonics for a DC baseband, relative to the 3fLO tone, from the parameter files of "
+                f"{source}. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor "
                 "column is flo_plus_dbc of the sideband bench (code 7). Written by `make records`.",
                 ["corner", "code", "fLO +/- fBB (dBc)", "fLO + fBB, transistors (dBc)", "5fLO +/- fBB (dBc)",
                  "2fLO from the recorded gates (dBc)"], rows)
 
 
-def ripple(runs, out):
+def ripple(runs, out, source):
     """Ripple spur against ripple frequency, from the path sensitivity of the ripple bench and the filter pole."""
     frequencies = np.logspace(6, 8, 41)
     figure, axes = plt.subplots(figsize=(6, 3.2))
@@ -95,7 +100,7 @@ def ripple(runs, out):
     figure.tight_layout()
     figure.savefig(out / "ripple_spur.png", dpi=100)
     write_table(out / "ripple_spur.md", "Ripple spur against frequency",
-                f"Model: pulse edges moved by the ripple bench's path_ps_per_mv (run in {runs}), referred through a "
+                f"Model: pulse edges moved by the ripple bench's path_ps_per_mv ({source}), referred through a "
                 f"single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns, for a 10 mV tone on vdd. "
                 "The tank is taken as flat within 100 MHz of 3fLO. The model moves every edge together (phase "
                 "modulation), while the transistors also modulate the widths, so it reads low where the two meet at "
@@ -103,7 +108,7 @@ def ripple(runs, out):
                 ["corner", "ripple frequency (MHz)", "spur at 3fLO +/- f (dBc)"], rows)
 
 
-def lo2(runs, out):
+def lo2(runs, out, source):
     """2fLO at the output against A/B offset and width difference, tt, best code, from the model."""
     parameters = model.load_parameters(runs / "codes" / "tt" / "model_parameters.json")
     entry = parameters["codes"][7]
@@ -126,7 +131,7 @@ def lo2(runs, out):
             pair = model.lo2_db(duty, error if kind == "width difference" else 0.0, error if kind == "offset" else 0.0)
             rows.append([kind, f"{error * 1e12:.0f}", f"{tones.db(abs(second) / abs(third)):.1f}", f"{pair:.1f}"])
     write_table(out / "lo2_timing.md", "2fLO against A/B timing error",
-                f"Model at tt, code 7, from the parameter file of the run in {runs}: gate B moved late (offset) or "
+                f"Model at tt, code 7, from the parameter file of {source}: gate B moved late (offset) or "
                 "the pulses widened and narrowed by half the difference each, at mid-swing. The last column is the "
                 "switching function alone, before the tank. Written by `make records`.",
                 ["error", "size (ps)", "2fLO at the output (dB re 3fLO)", "2fLO of s(t) alone (dB)"], rows)
@@ -144,15 +149,16 @@ def stretch(gate, samples):
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER")
+    if len(arguments) not in (2, 3):
+        sys.exit("usage: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER [RUN_NAME]")
     runs, out = Path(arguments[0]), Path(arguments[1])
+    source = f"{arguments[2]}, folder {runs}" if len(arguments) == 3 else f"the run in {runs}"
     out.mkdir(parents=True, exist_ok=True)
     try:
-        codes(runs, out)
-        ripple(runs, out)
-        products(runs, out)
-        lo2(runs, out)
+        codes(runs, out, source)
+        ripple(runs, out, source)
+        products(runs, out, source)
+        lo2(runs, out, source)
     except (OSError, KeyError, model.ModelError) as error:
         sys.exit(f"records: {error}")
 

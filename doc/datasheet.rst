@@ -1,0 +1,346 @@
+upmix datasheet
+===============
+
+upmix is the transmit upconversion mixer of a 2.4 GHz low-power radio in IHP SG13G2. It takes a
+10 MHz differential baseband and an 800 MHz LO sine and puts the baseband on the third LO
+harmonic, so the wanted sideband lands at 2.41 GHz at the input of a PA driver. The core is a
+differential passive harmonic mixer built from sg13_lv inverters: two narrow pulses a period,
+half a period apart, connect each output to one baseband pin and then to the other, and weak
+NMOS feet hold the outputs between pulses. A 3-bit code sets the pulse width, the conduction
+angle of the switches, and so the output level. Code 7 is the best code.
+
+Every figure below names its source and its run. "Transistors" means the whole circuit with
+lo_input, angle_gen and the driver simulated from their schematics and mixer_core from its
+extracted layout (capacitance only). "Model" means the Fourier model of ``upmix/model.py``, fed
+at each corner by the codes bench. The CI run is ``.ci/run`` in a clean clone with an empty
+HOME on 23 December 2026 (``signoff run signoff/upmix.toml``); its corners are those of the
+specification, and its mismatch rows take 20 fixed-seed samples at tt.
+
+Block diagram
+-------------
+
+::
+
+              vdd ──[rppd 17.4 Ω]──┬── vdd_f (1.2 nF MOS decoupling), supply of every block
+                                   │
+   lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n
+            (coupling C,   (splitter, leads,                       (four chains    (two NAND2 narrowers,
+             self-biased    two starved delay                       of two          four PMOS switches,
+             inverter)      lines, code bias)                       inverters)      eight NMOS feet)
+                                   ▲                                                     ▲
+                            code2..code0                                          bb_p, bb_n
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - pin
+     - direction
+     - level and use
+   * - lo_in
+     - input
+     - 800 MHz sine, 400 mV peak from 50 Ω, AC coupled on chip (16 µm by 16 µm MIM)
+   * - bb_p, bb_n
+     - input
+     - baseband at vcm ± 100 mV peak, 10 MHz, from 50 Ω each; vcm is 0.85 to 0.95 V and is the
+       core's only other source of charge
+   * - code2, code1, code0
+     - input
+     - static CMOS levels (vss or vdd), code 7 the best code; each drives one gate of the code bias
+   * - out_p, out_n
+     - output
+     - differential RF output into the PA-driver input (8 nH, 545 fF in all, 969 Ω, Q of 8)
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, filtered on chip to vdd_f for the whole LO chain
+   * - vss
+     - supply
+     - ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 16 20
+
+   * - corner
+     - MOS
+     - vdd
+     - temperature
+     - vcm
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 °C
+     - 0.90 V
+     - typical
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 85 °C
+     - 0.85 V
+     - worst case
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -40 °C
+     - 0.85 V
+     - worst case
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - -40 °C
+     - 0.95 V
+     - best case
+
+Performance
+-----------
+
+Min and max are over the four corners, typ is tt. The mismatch rows give the spread of the 20
+samples at tt, with the median as typ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 28
+
+   * - figure (bench)
+     - specification
+     - min
+     - typ
+     - max
+     - source, run
+   * - sideband gain at 2.41 GHz, code 7 (sideband)
+     - at least -18 dB
+     - -11.51 dB
+     - -10.10 dB
+     - -9.20 dB
+     - transistors, CI run
+   * - lower sideband at 2.39 GHz (sideband)
+     - reported
+     -
+     - -10.14 dB
+     -
+     - transistors, CI run
+   * - power, vdd and baseband pins, code 7 (sideband)
+     - at most 5 mW at tt
+     - 1.81 mW
+     - 2.51 mW
+     - 3.41 mW
+     - transistors, CI run
+   * - cg3 span, code 7 over code 0 (codes)
+     - at least 12 dB
+     - **2.15 dB**
+     - **6.74 dB**
+     - **11.12 dB**
+     - transistors, CI run; open
+   * - smallest cg3 step between codes (codes)
+     - at least 0 dB
+     - 0.03 dB
+     - 0.38 dB
+     - 0.53 dB
+     - transistors, CI run
+   * - best-code conduction (codes)
+     - at most 1/6 at ss
+     - 0.057
+     - 0.084
+     - 0.132
+     - transistors, CI run
+   * - model against transistors, largest over the codes (codes)
+     - at most 1 dB
+     - 0.46 dB
+     - 0.46 dB
+     - 0.62 dB
+     - model and transistors, CI run
+   * - carrier at 3fLO, baseband at vcm (balance)
+     - at most -30 dBc
+     - -49.9 dBc
+     - -39.2 dBc
+     - -31.1 dBc
+     - transistors, CI run, 20 samples
+   * - carrier stretch goal (balance)
+     - at most -40 dBc
+     -
+     -
+     - **-31.1 dBc**
+     - transistors, CI run; missed
+   * - 2fLO over 3fLO, 200 mV DC input (balance)
+     - at most -35 dB
+     - -57.2 dB
+     - -48.5 dB
+     - -40.9 dB
+     - transistors, CI run, 20 samples
+   * - ripple spur, 10 mV at 35 MHz on vdd (ripple)
+     - at most -30 dBc
+     - -43.4 dBc
+     - -38.0 dBc
+     - -30.04 dBc
+     - transistors, CI run
+   * - start-up after the supply ramp (startup)
+     - at most 50 ns
+     - 6.3 ns
+     - 8.8 ns
+     - 11.4 ns
+     - transistors, CI run
+   * - lo_input loop phase margin (loop)
+     - at least 60°
+     - 81.3°
+     - 83.9°
+     - 83.9°
+     - transistors, CI run
+   * - output noise density at 2.41 GHz, code 7 (codes)
+     - reported
+     - 2.76 nV/√Hz
+     - 3.28 nV/√Hz
+     - 3.66 nV/√Hz
+     - .noise estimate of the extracted core, CI run
+
+The cg3 span misses its row at every corner, and the carrier misses its stretch goal. Both stay
+listed in ``signoff/pending`` with the reasons in the notes "Code 0 does not track the switch
+turn-on over temperature" and "The carrier comes from the core switches".
+
+Per corner
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - sideband gain, code 7
+     - -10.10 dB
+     - -10.41 dB
+     - -9.20 dB
+     - -11.51 dB
+   * - power, code 7, LO running
+     - 2.51 mW
+     - 1.81 mW
+     - 1.87 mW
+     - 3.41 mW
+   * - supply current, LO stopped
+     - 652 µA
+     - 312 µA
+     - 219 µA
+     - 1288 µA
+   * - cg3, code 0 and code 7
+     - -16.89, -10.15 dB
+     - -12.63, -10.48 dB
+     - -12.31, -9.31 dB
+     - -22.64, -11.52 dB
+   * - conduction, code 0 and code 7
+     - 0.019, 0.084
+     - 0.045, 0.130
+     - 0.045, 0.132
+     - 0.0064, 0.057
+   * - model less transistors, worst code
+     - -0.46 dB
+     - -0.50 dB
+     - -0.62 dB
+     - -0.46 dB
+   * - fLO + fBB and fLO - fBB, below the sideband
+     - 24.4, 24.8 dB
+     - 23.0, 23.3 dB
+     - 22.9, 23.2 dB
+     - 23.3, 23.7 dB
+   * - output noise density, code 7
+     - 3.28 nV/√Hz
+     - 3.66 nV/√Hz
+     - 2.81 nV/√Hz
+     - 2.76 nV/√Hz
+
+The power and gain come from the sideband bench, the cg3, conduction, model and noise figures
+from the codes bench, all in the CI run. The current with the LO stopped comes from the standby
+bench (``signoff sim signoff/upmix.toml standby``, a 300 ns transient of the whole circuit with
+code 7 and the baseband at vcm), run outside CI on the same circuit. With the LO stopped the
+self-biased input inverters and the chains behind them sit near their trip points and conduct,
+and there is no power-down input, so the supply must be switched off to save that current.
+
+Codes
+-----
+
+.. image:: codes.png
+
+cg3 against code at every corner, transistors (circles) and model (crosses), and the effective
+conduction of each code (``make plots`` from the CI run). The model solves the core as a
+nonlinear periodic circuit from the gate waveforms of the codes transient and from device
+tables, gate charge and output capacitance taken at the same corner, and reads 0.2 to 0.6 dB
+below the transistors at every code and corner. The record "cg3 and the sideband gain against
+code" (``make records``) lists every point.
+
+Output spectrum
+---------------
+
+.. image:: sideband_spectrum.png
+
+Differential output at the PA input for a 200 mV peak 10 MHz baseband at code 7, tt (sideband
+bench, CI run).
+
+Products for the PA matching
+----------------------------
+
+The PA-input match must take the products that the mixer leaves near its band. With a baseband
+tone they sit at k·fLO ± fBB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - product
+     - level below the 2.41 GHz sideband
+     - source
+   * - fLO ± fBB (0.79, 0.81 GHz)
+     - 22.9 to 24.8 dB over the corners, code 7
+     - transistors, sideband bench, CI run; the model gives 24.7 dB at tt
+   * - 2fLO ± fBB (1.59, 1.61 GHz)
+     - 40.9 dB or more for 20 mismatch samples at tt (2fLO of a 200 mV DC input)
+     - transistors, balance bench, CI run
+   * - 5fLO ± fBB (3.99, 4.01 GHz)
+     - 17 to 23 dB over the codes and corners
+     - model, record "Products at the PA input"
+
+The 5fLO products are the largest out of band, because the ideal switching function has a fifth
+harmonic of the same order as its third and the tank rejects 4 GHz only by its own selectivity.
+
+Noise
+-----
+
+The output noise density near 2.41 GHz is an estimate. ngspice has no periodic noise analysis,
+so the codes bench runs .noise on the extracted core with pulse A held on and with both pulses
+held off, each with the PA-input tank and the 50 Ω baseband sources, and weights the two noise
+powers by the best code's conduction (the switches conduct for 2·D of a period). It reads
+2.8 to 3.7 nV/√Hz differential over the corners, most of it from the tank's 969 Ω.
+
+Supply ripple
+-------------
+
+A 10 mV, 35 MHz tone on vdd gives a spur of -30.04 dBc at ss_cold and lower elsewhere (ripple
+bench, CI run). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
+model's record "Ripple spur against frequency" (``make records``, table and plot) puts a 10 mV
+tone at 1 MHz at -20 to -32 dBc over the corners; it reads 2 to 3.5 dB below the transistors at
+35 MHz, so the low-frequency figures are optimistic. Allowing for that, vdd should carry less than
+about 2 mV of ripple below 10 MHz for -30 dBc at ss_cold.
+
+Layout
+------
+
+.. image:: mixer_core_layout.png
+
+mixer_core is drawn by ``layout/mixer_core.tcl`` and takes 28.6 µm by 33.8 µm (966.68 µm²).
+It passes DRC and LVS in the CI run (``signoff run signoff/mixer_core.toml``), its switch gates
+fall in 23.1 ps at tt and 32.7 ps at ss_cold, and both coupling terms of the crossed A/B wiring
+read 0 fF. The other blocks are not drawn.
+
+Open items
+----------
+
+``signoff/pending`` holds every figure not met: the cg3 span at every corner, and the LO duty
+at the sf and fs crossings (49.06 % and 50.86 % against 50 ± 0.25 %, which moves the A/B offset
+by about 13 ps and leaves lo2 at -36.2 dB at sf).

@@ -58,7 +58,7 @@ driver, and t, c, tdn and cdn from the driver to the core.
 ## Results
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
-makes (`.ci/run`, 23 December 2026). lo_input, angle_gen and the driver are simulated from their
+makes (`.ci/run`, 23 December 2026, commit 24e4e28). lo_input, angle_gen and the driver are simulated from their
 schematics (xschem leaves netlisted by `make`, kit models, estimated loads for the routing that
 is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
 "ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
@@ -80,27 +80,39 @@ tt.
 | start-up after the supply ramp (startup.startup_ns) | at most 50 ns | 8.8 ns | 11.4 ns | 11.4 ns | 6.3 ns |
 | settled LO duty (startup.settled_duty_pct) | budget 50 ± 0.25 % | 49.93 % | 50.13 % | 50.17 % | 49.85 % |
 | lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
-| model against transistors (codes.model_error_db) | at most 1 dB | model not built yet | | | |
+| model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.46 dB | 0.50 dB | 0.62 dB | 0.46 dB |
+| output noise density at 2.41 GHz, code 7 (codes.noise_nv_rthz), .noise estimate, ext | reported | 3.28 nV/√Hz | 3.66 nV/√Hz | 2.81 nV/√Hz | 2.76 nV/√Hz |
+| power, code 7 (sideband.power_mw), ext | reported off tt | 2.51 mW | 1.81 mW | 1.87 mW | 3.41 mW |
+| supply current with the LO stopped (standby.standby_ua), ext, outside CI | reported | 652 µA | 312 µA | 219 µA | 1288 µA |
 
 Bold figures miss their row. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
 CI run) passes DRC and LVS, its switch gates fall in 23.1 ps at tt, 32.7 ps at ss_cold and
 16.3 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at most 0.3 fF),
-and it takes 28.6 µm by 33.8 µm (967 µm²). Both planted faults are caught in that run: the
-driver's tdn chain fed from lo_cdn fails duty_best, and the B switch gates strapped to ga_n in
-the layout script fail LVS.
+and it takes 28.6 µm by 33.8 µm (967 µm²). All three planted faults are caught in that run: the
+driver's tdn chain fed from lo_cdn fails duty_best, the four-unit code leg on code1 fails
+cg3_monotonic (-6.7 dB from code 3 to code 4), and the B switch gates strapped to ga_n in the
+layout script fail LVS.
 
 Reported, not bound (same run): the lower sideband at 2.39 GHz is -10.14 dB at tt, the
 fLO ± fBB products sit 24.4 and 24.8 dB below the sideband at tt (23 dB at worst), and the carrier
 of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-31.1 dBc
-worst sample). With the LO stopped the whole circuit draws 652 µA at tt
-(`signoff sim signoff/upmix.toml standby --corner tt`, a 300 ns transient).
+worst sample). The standby row of the table comes from `signoff sim signoff/upmix.toml standby`
+(a 300 ns transient with the LO stopped) on the same circuit.
+
+The model reads 0.2 to 0.6 dB below the transistors at every code and corner. It solves the
+core as a nonlinear periodic circuit from the gate waveforms of the codes transient and from
+device tables, gate charge and output capacitance that the codes bench takes at the same corner
+(note "A linear switch model reads 1.5 dB low"). The datasheet (doc/datasheet.rst) gives every
+row with its source and run, and `make records` writes the model's longer records (cg3 and the
+products per code and corner, the ripple spur from 1 to 100 MHz, 2fLO against A/B timing) from
+the run folder into doc/records.
 
 ![Output spectrum](doc/sideband_spectrum.png)
 
 ![Codes](doc/codes.png)
 
-The two plots are made by `python3 -m upmix.plots build/signoff/upmix/spec doc` from the same CI
-run.
+The two plots are made by `make plots` (`python3 -m upmix.plots build/signoff/upmix/spec doc`)
+from the same CI run. The codes plot shows the model's cg3 beside the transistors'.
 
 The span is the one row of the transistors that stays open. Code 0 conducts too long wherever
 the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
@@ -133,7 +145,7 @@ the sign-off. While working, one bench at one corner is run with
 | bench | circuit and stimulus | figures |
 |---|---|---|
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
-| codes | whole circuit, 200 mV DC baseband, code 0 to 7 in one run | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best |
+| codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 to 7 in one run; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
 | ripple | sideband run with 10 mV at 35 MHz on vdd | spur_dbc, path_ps_per_mv |
 | startup | lo_input with the splitter's two input inverters as load, supply ramped from 0 in 10 ns | startup_ns, settled LO duty |
@@ -164,28 +176,21 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-CPU time of each bench at tt, measured with `/usr/bin/time` around
-`signoff sim signoff/upmix.toml BENCH --corner tt` (user plus system time of signoff, ngspice
-and the post script, on this 8-core machine):
+The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 1116 s of wall
+time: 837 s for the spec check of the whole circuit (the 20 balance samples and the four corners
+of every other bench), 247 s for the two planted circuit faults (the driver fault at the two slow
+corners, the code-leg fault at the four corners), and about 30 s for the unit tests, the layout
+and the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and SIGNOFF
+OPEN for upmix, with only the rows of `signoff/pending` open.
 
-| bench | simulated | CPU time at tt |
-|---|---|---|
-| sideband | 250 ns, whole circuit | 112 s |
-| codes | 291 ns, whole circuit, plus the replica switch sweep | 134 s |
-| ripple | 250 ns, whole circuit | 117 s |
-| balance | 180 ns a sample, 20 samples | 1749 s (87 s a sample) |
-| startup | 100 ns, lo_input and angle_gen | 93 s |
-| loop | two .ac sweeps | 1.5 s |
-
-These times are from the first circuit. The revised path has more stages and the extracted
-core. The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 1159 s of
-wall time: 869 s for the spec check of the whole circuit (the 20 balance samples and the four
-corners of every other bench), 267 s for the planted driver fault at the two slow corners, and
-about 20 s for the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and
-SIGNOFF OPEN for upmix, with only the rows of `signoff/pending` open.
+The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
+bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
+minutes for each balance sample with the extracted core. `make records` takes about 15 s.
 
 ## Documents
 
+- doc/datasheet.rst: the datasheet, every figure with its source and run.
 - doc/design_review.rst: the review findings and the runs that cover them.
+- doc/records/: the model's records, written by `make records` (generated, with their source named).
 - doc/notes/: one note per design failure, with its cause and fix.
 - signoff/pending: every figure not met yet and every part not built yet.

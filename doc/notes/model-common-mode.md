@@ -40,6 +40,6 @@ Each step was run on the tt parameter file of one codes run (errors are model le
 
 The transistors read 0.53 V and 0.50 V for the common mode at code 7. With all three parts the
 codes bench gave model_error_db of 0.46, 0.50, 0.62 and 0.46 dB at tt, ss_hot, ss_cold and
-ff_cold (a signoff sim of the bench at the four corners, outside CI). The model reads low at every
+ff_cold, first in a signoff sim of the bench and then in the CI run. The model reads low at every
 code, by 0.2 to 0.6 dB. A source-level dependence of the gate charge moved the figures by less
 than 0.05 dB and was left out.
