@@ -182,11 +182,13 @@ run outside CI, as the notes describe.
    * - C7
      - The LO duty follows the MOS skew (49.11 % at sf, 50.94 % at fs).
      - serious
-     - Not fixed. A duty loop around lo_input could not be both stable and fast enough, and
-       a splitter sized to track the skew removed 7 ps of the 26 ps sf-to-fs spread for 37 ps
-       of extra delay (note "LO duty follows the MOS skew"). At the switch gates the offset
-       is -13.4 ps at sf and +12.4 ps at fs, and lo2 is -36.2 and -37.3 dB against the -35 dB
-       row. A duty-free input stage is the next step.
+     - Not fixed after three attempts (note "LO duty follows the MOS skew"). A duty loop
+       around lo_input could not be both stable and fast enough. A splitter sized to track
+       the skew removed 7 ps of the 26 ps sf-to-fs spread for 37 ps of extra delay. A replica
+       bias of the input inverter held 50.05 +/- 0.01 % at tt, sf and fs, but widened the
+       offset spread over mismatch from 4.0 to 5.3 ps, so it was not merged. At the switch
+       gates the offset of the built circuit is -13.4 ps at sf and +12.4 ps at fs, and lo2 is
+       -36.2 and -37.3 dB against the -35 dB row.
      - Run outside CI: the startup bench's duty and the balance deck at sf and fs (note
        "Crossings" and note "LO duty follows the MOS skew"). Open in ``signoff/pending``.
    * - C8

@@ -118,7 +118,8 @@ The span is the one row of the transistors that stays open. Code 0 conducts too 
 the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
 stops conducting at ff_cold and ss_cold. The note "Code 0 does not track the switch turn-on over
 temperature" gives the five attempts. The LO duty at the sf and fs crossings (49.06 % and
-50.86 %) also stays open, and the crossings are in the note "Crossings". `signoff/pending`
+50.86 %) also stays open after three attempts (note "LO duty follows the MOS skew"), and the
+crossings are in the note "Crossings". `signoff/pending`
 lists every open item with its figure.
 
 ## Running it

@@ -107,17 +107,54 @@ right way, but it removed only about 7 ps of the 26 ps spread for 37 ps of extra
 a full cancel would need about 140 ps more in one branch, with its supply sensitivity and
 mismatch. We dropped the idea.
 
+## Replica bias tried
+
+The third attempt moved the self-bias of the input inverter onto a replica. A copy of the first
+inverter with its input tied to its output sits at that inverter's trip point, and the feedback
+resistor now runs mostly from the replica (rppd 0.5 um by 7.95 um) and only weakly from o1
+(rppd 0.5 um by 58 um), so the sine at the gate is centred on the trip point whatever the P/N
+skew. The weak o1 path keeps a resistive loop round the first inverter. With the replica alone
+the duty read 50.24 % at sf and 49.73 % at fs, and the o1 share of 12 % cancels that remainder.
+We ran it in scratch copies of the committed netlists (schematic leaves, the CI run's extracted
+core), with a replica of half the first inverter (7.65 um and 5 um) and of its full size:
+
+| run | tt | sf | fs | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| startup deck, settled LO duty, half replica | 50.05 % | 50.05 % | 50.06 % | 50.29 % | 50.20 % | 49.96 % |
+| startup deck, start-up time, half replica | 20.1 ns | 20.1 ns | 20.1 ns | 25.2 ns | 26.4 ns | 15.1 ns |
+| loop deck, phase margin, half replica | 114° | 113° | 114° | 115° | 109° | 113° |
+| balance deck, A/B offset, half replica | | -0.13 ps | +2.77 ps | | | |
+| balance deck, lo2, half replica | | -90.0 dB | -50.3 dB | | | |
+| balance deck, A/B offset and lo2, full replica | +1.15 ps, -57.2 dB | -0.05 ps, -84.9 dB | +2.76 ps, -50.4 dB | | | |
+
+The crossings ff at 1.08 V and 85 °C, ss with bcs passives and ff with wcs passives read 49.99,
+50.20 and 49.97 %. The replica draws 105 uA at tt and 242 uA at ff_cold (half size). So the
+skew is gone. The balance deck with 20 mismatch samples at tt (same seeds as CI) shows the cost:
+
+| balance, 20 samples at tt | LO duty | A/B offset, sd | lo2, worst | carrier, worst |
+|---|---|---|---|---|
+| as built (CI run) | 49.68 to 50.00 % | 4.0 ps | -40.9 dB | -31.1 dBc |
+| half replica | 49.48 to 50.45 % | 5.3 ps | -37.9 dB | -29.96 dBc |
+| full replica | 49.52 to 50.48 % | 5.2 ps | -38.1 dB | -29.99 dBc |
+
+The replica does not see the threshold offsets of the first inverter itself, which the o1 loop
+used to halve, and a full-size replica was no better than a half-size one, so the offset of the
+first inverter dominates. The carrier figures are not a result of the change. Three added
+devices shift the random draws of every device behind them, and with this draw order the core
+switches give -29.96 dBc in one sample, against the -30 dBc row. The carrier row has only about
+1 dB of margin in any draw (note "The carrier comes from the core switches").
+
+We kept lo_input as it is. The replica bias would close the sf and fs crossings but widen the
+mismatch spread of the offset, and it should come together with a wider carrier margin.
+
 ## Next step
 
-The LO duty cannot be held by sizing, and a correction through the self-bias loop has a loop
-gain that changes tenfold when the LO stops. Only the rising edges of t and c matter, because
-every pulse is cut from one of them. A pseudo-differential input stage that compares the coupled
-sine with its own mean, and starts A and B from the rising edges of its two outputs through
-identical chains, would put the two starts half a period apart by the symmetry of the sine,
-whatever the P/N skew. The other route is an edge-sensed loop: a latch set by the A start and
-reset by the B start, its two outputs averaged against each other, and a differential delay trim
-in the splitter, which has no loop at all while the LO is stopped. Both change the ports of
-lo_input and its benches, and neither was started. lo_input is unchanged and the item stays open.
+The replica bias is the best of the three attempts. It needs a first inverter and replica with
+less threshold mismatch (larger devices, at more current) so that the offset spread stays near
+4 ps, and the carrier row needs a wider margin (more, narrower switch fingers) before the extra
+devices redraw the core's samples. The other routes, a pseudo-differential input stage that
+starts A and B from rising edges of its two outputs, or an edge-sensed loop with a delay trim
+in the splitter, change the ports of lo_input and were not started.
 
 ## Benches
 
