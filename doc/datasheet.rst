@@ -323,10 +323,12 @@ Supply ripple
 
 A 10 mV, 35 MHz tone on vdd gives a spur of -30.04 dBc at ss_cold and lower elsewhere (ripple
 bench, CI run). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
-model's record "Ripple spur against frequency" (``make records``, table and plot) puts a 10 mV
-tone at 1 MHz at -20 to -32 dBc over the corners; it reads 2 to 3.5 dB below the transistors at
-35 MHz, so the low-frequency figures are optimistic. Allowing for that, vdd should carry less than
-about 2 mV of ripple below 10 MHz for -30 dBc at ss_cold.
+model's record "Ripple spur against frequency" (``make records``, table and plot) moves the
+pulse edges as they moved in the CI run's ripple waveforms and refers them to other frequencies
+through that pole. It puts a 10 mV tone at 1 MHz at -18.8 to -30.6 dBc over the corners, and it
+reads 0.7 to 2.3 dB below the transistors at 35 MHz, so the low-frequency figures are
+optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
+for -30 dBc at ss_cold.
 
 Layout
 ------

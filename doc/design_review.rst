@@ -300,9 +300,9 @@ run outside CI, as the notes describe.
      - Run outside CI: the standby bench at the four corners (``signoff sim``).
    * - N7
      - The vdd_f filter is one pole near 7.5 MHz, so supply ripple below it reaches the LO path
-       unfiltered. The model puts a 10 mV tone at 1 MHz at -19.8 dBc at ss_cold, while the
+       unfiltered. The model puts a 10 mV tone at 1 MHz at -18.8 dBc at ss_cold, while the
        ripple row looks at 35 MHz only.
      - moderate
      - Not changed. The datasheet asks for less than about 2 mV of ripple below 10 MHz.
      - Run outside CI: the record "Ripple spur against frequency" (``make records``), from
-       the path sensitivity of the CI run's ripple bench.
+       the edge modulation in the CI run's ripple waveforms.

@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import model, tones
+from . import measure, model, tones
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -76,23 +76,43 @@ def products(runs, out, source):
                  "2fLO from the recorded gates (dBc)"], rows)
 
 
+def edge_phasor(times, frequency):
+    """Complex amplitude of the component at frequency in a series of edge times, trend removed."""
+    index = np.arange(len(times))
+    error = times - np.polyval(np.polyfit(index, times, 1), index)
+    basis = np.column_stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times),
+                             np.ones_like(times)])
+    weights = np.linalg.lstsq(basis, error, rcond=None)[0]
+    return complex(weights[0], -weights[1])
+
+
 def ripple(runs, out, source):
-    """Ripple spur against ripple frequency, from the path sensitivity of the ripple bench and the filter pole."""
+    """Ripple spur against ripple frequency, from the edge modulation of the ripple bench and the filter pole."""
     frequencies = np.logspace(6, 8, 41)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     rows = []
     for corner in CORNERS:
         values = figures(runs / "ripple" / corner / "post.log")
         duty = figures(runs / "codes" / corner / "command.log")["duty_best"]
-        at_filter = values["path_ps_per_mv"] * 1e-9 / abs(1 / (1 + 2j * math.pi * tones.RIPPLE_FREQUENCY * FILTER_RC))
-        spurs = [model.ripple_spur_dbc(duty, at_filter * abs(1 / (1 + 2j * math.pi * f * FILTER_RC)), RIPPLE_AMPLITUDE)
-                 for f in frequencies]
+
+        # start and end edges of pulse A at the switch gate, per volt of ripple at the vdd pin
+        time, columns = tones.read_wave(runs / "ripple" / corner / "ripple.txt", 50e-9, 250e-9)
+        starts, ends = measure.pulses(time, columns["v(xdut.xcore.ga_n)"], 50e-9, 250e-9)
+        start, end = (edge_phasor(edges, tones.RIPPLE_FREQUENCY) / RIPPLE_AMPLITUDE for edges in (starts, ends))
+        pole = 1 / (1 + 2j * math.pi * tones.RIPPLE_FREQUENCY * FILTER_RC)
+
+        def spur(frequency, both=True):
+            scale = abs(1 / (1 + 2j * math.pi * frequency * FILTER_RC)) / abs(pole)
+            return model.ripple_spur_dbc(duty, start * scale, RIPPLE_AMPLITUDE,
+                                         end_sensitivity=(end if both else start) * scale)
+
+        spurs = [spur(f) for f in frequencies]
         axes.semilogx(frequencies / 1e6, spurs, label=corner)
-        for f, spur in zip(frequencies, spurs):
+        for f, level in zip(frequencies, spurs):
             if round(math.log10(f) * 4) == math.log10(f) * 4:
-                rows.append([corner, f"{f / 1e6:.3g}", f"{spur:.1f}"])
-        at_bench = model.ripple_spur_dbc(duty, values["path_ps_per_mv"] * 1e-9, RIPPLE_AMPLITUDE)
-        rows.append([corner, "35 (model)", f"{at_bench:.1f}"])
+                rows.append([corner, f"{f / 1e6:.3g}", f"{level:.1f}"])
+        rows.append([corner, "35 (model, every edge moving as the starts)", f"{spur(tones.RIPPLE_FREQUENCY, both=False):.1f}"])
+        rows.append([corner, "35 (model, starts and ends)", f"{spur(tones.RIPPLE_FREQUENCY):.1f}"])
         rows.append([corner, "35 (ripple bench, transistors)", f"{values['spur_dbc']:.1f}"])
     axes.axhline(-30, color="grey", linestyle="--")
     axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV supply ripple, model")
@@ -100,11 +120,11 @@ def ripple(runs, out, source):
     figure.tight_layout()
     figure.savefig(out / "ripple_spur.png", dpi=100)
     write_table(out / "ripple_spur.md", "Ripple spur against frequency",
-                f"Model: pulse edges moved by the ripple bench's path_ps_per_mv ({source}), referred through a "
-                f"single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns, for a 10 mV tone on vdd. "
-                "The tank is taken as flat within 100 MHz of 3fLO. The model moves every edge together (phase "
-                "modulation), while the transistors also modulate the widths, so it reads low where the two meet at "
-                "35 MHz. Written by `make records`.",
+                f"Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms "
+                f"({source}), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other "
+                f"frequencies through a single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns. The tank "
+                "is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone "
+                "and with both edges, against the transistors. Written by `make records`.",
                 ["corner", "ripple frequency (MHz)", "spur at 3fLO +/- f (dBc)"], rows)
 
 
