@@ -102,7 +102,9 @@ worst sample). The standby row of the table comes from `signoff sim signoff/upmi
 The model reads 0.2 to 0.6 dB below the transistors at every code and corner. It solves the
 core as a nonlinear periodic circuit from the gate waveforms of the codes transient and from
 device tables, gate charge and output capacitance that the codes bench takes at the same corner
-(note "A linear switch model reads 1.5 dB low"). The datasheet (doc/datasheet.rst) gives every
+(note "A linear switch model reads 1.5 dB low"). The gate waveforms come from the codes
+transient itself, and the path's supply sensitivity from the ripple bench's waveforms of the
+same run, so neither needs a second transient of the path. The datasheet (doc/datasheet.rst) gives every
 row with its source and run, and `make records` writes the model's longer records (cg3 and the
 products per code and corner, the ripple spur from 1 to 100 MHz, 2fLO against A/B timing) from
 the run folder into doc/records.
