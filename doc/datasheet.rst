@@ -101,8 +101,9 @@ Operating conditions
 Performance
 -----------
 
-Min and max are over the four corners, typ is tt. The mismatch rows give the spread of the 20
-samples at tt, with the median as typ.
+Min and max are over the four corners, typ is tt. The mismatch rows (carrier and 2fLO) give
+the spread of the 20 samples at tt, with the median as typ. The other rows were not run over
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -119,6 +120,12 @@ samples at tt, with the median as typ.
      - -11.51 dB
      - -10.10 dB
      - -9.20 dB
+     - transistors, CI run
+   * - main function at tt: the same sideband gain at the typical corner (sideband)
+     - at least -18 dB
+     -
+     - -10.10 dB
+     -
      - transistors, CI run
    * - lower sideband at 2.39 GHz (sideband)
      - reported

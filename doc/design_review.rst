@@ -284,7 +284,7 @@ run outside CI, as the notes describe.
        lines").
      - Runs now: width_a and width_b in the codes bench.
    * - N5
-     - The code-0 overlap follows the MOS speed, but the switch turn-on also follows |Vtp|
+     - The code-0 overlap follows the MOS speed, but the switch turn-on also follows \|Vtp\|
        and vdd - vcm, so code 0 cannot sit in its 2 ps window at every corner.
      - serious
      - Five attempts recorded in the note "Code 0 does not track the switch turn-on over
