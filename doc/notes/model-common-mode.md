@@ -43,3 +43,11 @@ codes bench gave model_error_db of 0.46, 0.50, 0.62 and 0.46 dB at tt, ss_hot, s
 ff_cold, first in a signoff sim of the bench and then in the CI run. The model reads low at every
 code, by 0.2 to 0.6 dB. A source-level dependence of the gate charge moved the figures by less
 than 0.05 dB and was left out.
+
+The remaining 0.2 to 0.6 dB was looked at on the tt parameter file of the CI run. Tables taken
+with the body at 1.17 V (the level of vdd_f) moved codes 0 to 2 up by 0.1 dB and left the worst
+code at -0.43 dB. Tables on a grid of 12.5 mV in place of 25 mV changed nothing. The output
+capacitance taken with one switch on (96 fF at -0.3 V) in place of off brought the worst code to
+-0.38 dB, but with the pin held by an ideal source that figure also carries the channel, whose
+charge the gate coupling already counts, so it was left out.
+
