@@ -206,9 +206,10 @@ mismatch.
      - 3.66 nV/√Hz
      - .noise estimate of the extracted core, CI run
 
-The cg3 span misses its row at every corner, and the carrier misses its stretch goal. Both stay
-listed in ``signoff/pending`` with the reasons in the notes "Code 0 does not track the switch
-turn-on over temperature" and "The carrier comes from the core switches".
+The cg3 span misses its row at every corner and stays listed in ``signoff/pending``, for the
+reasons in the note "Code 0 does not track the switch turn-on over temperature". The carrier
+misses its stretch goal, which is reported and not bound; the note "The carrier comes from the
+core switches" gives the reason.
 
 Per corner
 ----------
