@@ -13,8 +13,9 @@ Every figure below names its source and its run. "Transistors" means the whole c
 lo_input, angle_gen and the driver simulated from their schematics and mixer_core from its
 extracted layout (capacitance only). "Model" means the Fourier model of ``upmix/model.py``, fed
 at each corner by the codes bench. The CI run is ``.ci/run`` in a clean clone with an empty
-HOME on 23 December 2026 (``signoff run signoff/upmix.toml``); its corners are those of the
-specification, and its mismatch rows take 20 fixed-seed samples at tt.
+HOME on 23 December 2026 (``signoff run signoff/upmix.toml``, commit 24e4e28, repeated with the
+same figures by the final run of commit 9542195); its corners are those of the specification,
+and its mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
 -------------

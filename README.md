@@ -58,7 +58,8 @@ driver, and t, c, tdn and cdn from the driver to the core.
 ## Results
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
-makes (`.ci/run`, 23 December 2026, commit 24e4e28). lo_input, angle_gen and the driver are simulated from their
+makes (`.ci/run`, 23 December 2026, commit 24e4e28; the final CI run of commit 9542195 gave
+the same figures to the last digit). lo_input, angle_gen and the driver are simulated from their
 schematics (xschem leaves netlisted by `make`, kit models, estimated loads for the routing that
 is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
 "ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
@@ -179,12 +180,13 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores) took 1116 s of wall
-time: 837 s for the spec check of the whole circuit (the 20 balance samples and the four corners
-of every other bench), 247 s for the two planted circuit faults (the driver fault at the two slow
-corners, the code-leg fault at the four corners), and about 30 s for the unit tests, the layout
-and the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and SIGNOFF
-OPEN for upmix, with only the rows of `signoff/pending` open.
+The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, commit 9542195) took
+986 s of wall time: 722 s for the spec check of the whole circuit (the 20 balance samples and the
+four corners of every other bench), 240 s for the two planted circuit faults (the driver fault at
+the two slow corners, the code-leg fault at the four corners), and about 25 s for the unit tests,
+the layout and the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and
+SIGNOFF OPEN for upmix, with only the rows of `signoff/pending` open. The earlier run of commit
+24e4e28 took 1116 s while other jobs shared the machine.
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
