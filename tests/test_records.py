@@ -1,17 +1,17 @@
 import numpy as np
 import pytest
 
-from upmix import model, records
+from upmix import measure, model, records
 
 PERIOD = model.PERIOD
 
 
-def test_edge_phasor_recovers_a_known_modulation():
+def test_phasor_recovers_a_known_modulation():
     frequency = 35e6
     nominal = np.arange(400) * PERIOD + 0.2e-9
     # 2 ps cos(wt - 0.7) is the real part of 2 ps exp(-0.7j) exp(jwt)
     times = nominal + 2e-12 * np.cos(2 * np.pi * frequency * nominal - 0.7)
-    phasor = records.edge_phasor(times, frequency)
+    phasor = measure.phasor(times, frequency)
     assert abs(phasor) == pytest.approx(2e-12, rel=0.02)
     assert np.angle(phasor) == pytest.approx(-0.7, abs=0.02)
 

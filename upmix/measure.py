@@ -1,6 +1,7 @@
 """Figures of the upmix benches, printed as 'name = value' lines from the waveforms each deck writes."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -91,13 +92,25 @@ def conduction(time, gate, gate_table, conductance, start, stop):
     return np.trapezoid(np.interp(gate, gate_table, conductance), time) / (full_on * (stop - start))
 
 
-def modulation(times, frequency):
-    """Peak of the component at frequency in a series of edge times, after removing their straight-line trend."""
+def phasor(times, frequency):
+    """Complex amplitude of the component at frequency in a series of edge times, after removing their
+    straight-line trend: the edges move by the real part of phasor * exp(j w t)."""
     index = np.arange(len(times))
     error = times - np.polyval(np.polyfit(index, times, 1), index)
     basis = np.column_stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times), np.ones_like(times)])
     weights = np.linalg.lstsq(basis, error, rcond=None)[0]
-    return float(np.hypot(weights[0], weights[1]))
+    return complex(weights[0], -weights[1])
+
+
+def modulation(times, frequency):
+    """Peak of the component at frequency in a series of edge times, after removing their straight-line trend."""
+    return abs(phasor(times, frequency))
+
+
+def figures(path):
+    """The 'name = value' lines of a bench log, as numbers."""
+    found = dict(re.findall(r"^(\S+) = (\S+)$", Path(path).read_text(), re.M))
+    return {name: float(value) for name, value in found.items()}
 
 
 def show(name, value):

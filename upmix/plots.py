@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import tones
+from . import measure, tones
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -29,11 +29,7 @@ def spectrum(runs, out):
 def codes(runs, out):
     figure, (gain, duty) = plt.subplots(1, 2, figsize=(8, 3.2))
     for corner in CORNERS:
-        values = {}
-        for line in (runs / "codes" / corner / "command.log").read_text().splitlines():
-            name, _, value = line.partition(" = ")
-            if value:
-                values[name] = float(value)
+        values = measure.figures(runs / "codes" / corner / "command.log")
         cg3 = [values[f"cg3_db_{code}"] for code in range(8)]
         fitted = [values[f"model_cg3_db_{code}"] for code in range(8)]
         shares = [values[f"duty_{code}"] for code in range(8)]

@@ -1,7 +1,6 @@
 """Records from the Fourier model, too long for CI: python3 -m upmix.records RUN_SPEC_FOLDER OUTPUT_FOLDER [RUN_NAME]"""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -20,12 +19,6 @@ FILTER_RC = 17.4 * 32 * 38e-12
 RIPPLE_AMPLITUDE = 10e-3
 
 
-def figures(path):
-    """The 'name = value' lines of a bench log."""
-    found = dict(re.findall(r"^(\S+) = (\S+)$", Path(path).read_text(), re.M))
-    return {name: float(value) for name, value in found.items()}
-
-
 def harmonics(parameters, code_entry, orders):
     """Complex harmonics of the differential output of one code, from the model."""
     response = model.code_response(parameters, code_entry)
@@ -42,8 +35,8 @@ def codes(runs, out, source):
     """cg3 and the sideband gain against code at every corner, transistors and model."""
     rows = []
     for corner in CORNERS:
-        values = figures(runs / "codes" / corner / "command.log")
-        sideband = figures(runs / "sideband" / corner / "post.log")
+        values = measure.figures(runs / "codes" / corner / "command.log")
+        sideband = measure.figures(runs / "sideband" / corner / "post.log")
         for code in range(8):
             measured = f"{sideband['cg_db']:.2f}" if code == 7 else ""
             rows.append([corner, str(code), f"{values[f'duty_{code}']:.4f}", f"{values[f'cg3_db_{code}']:.2f}",
@@ -62,7 +55,7 @@ def products(runs, out, source):
     rows = []
     for corner in CORNERS:
         parameters = model.load_parameters(runs / "codes" / corner / "model_parameters.json")
-        sideband = figures(runs / "sideband" / corner / "post.log") if (runs / "sideband" / corner / "post.log").exists() else {}
+        sideband = measure.figures(runs / "sideband" / corner / "post.log") if (runs / "sideband" / corner / "post.log").exists() else {}
         for entry in parameters["codes"]:
             first, second, third, fifth = harmonics(parameters, entry, (1, 2, 3, 5))
             transistor = f"{sideband['flo_plus_dbc']:.1f}" if entry["code"] == 7 and "flo_plus_dbc" in sideband else ""
@@ -76,29 +69,19 @@ def products(runs, out, source):
                  "2fLO from the recorded gates (dBc)"], rows)
 
 
-def edge_phasor(times, frequency):
-    """Complex amplitude of the component at frequency in a series of edge times, trend removed."""
-    index = np.arange(len(times))
-    error = times - np.polyval(np.polyfit(index, times, 1), index)
-    basis = np.column_stack([np.cos(2 * np.pi * frequency * times), np.sin(2 * np.pi * frequency * times),
-                             np.ones_like(times)])
-    weights = np.linalg.lstsq(basis, error, rcond=None)[0]
-    return complex(weights[0], -weights[1])
-
-
 def ripple(runs, out, source):
     """Ripple spur against ripple frequency, from the edge modulation of the ripple bench and the filter pole."""
     frequencies = np.logspace(6, 8, 41)
     figure, axes = plt.subplots(figsize=(6, 3.2))
     rows = []
     for corner in CORNERS:
-        values = figures(runs / "ripple" / corner / "post.log")
-        duty = figures(runs / "codes" / corner / "command.log")["duty_best"]
+        values = measure.figures(runs / "ripple" / corner / "post.log")
+        duty = measure.figures(runs / "codes" / corner / "command.log")["duty_best"]
 
         # start and end edges of pulse A at the switch gate, per volt of ripple at the vdd pin
         time, columns = tones.read_wave(runs / "ripple" / corner / "ripple.txt", 50e-9, 250e-9)
         starts, ends = measure.pulses(time, columns["v(xdut.xcore.ga_n)"], 50e-9, 250e-9)
-        start, end = (edge_phasor(edges, tones.RIPPLE_FREQUENCY) / RIPPLE_AMPLITUDE for edges in (starts, ends))
+        start, end = (measure.phasor(edges, tones.RIPPLE_FREQUENCY) / RIPPLE_AMPLITUDE for edges in (starts, ends))
         pole = 1 / (1 + 2j * math.pi * tones.RIPPLE_FREQUENCY * FILTER_RC)
 
         def spur(frequency, both=True):
@@ -133,21 +116,20 @@ def lo2(runs, out, source):
     parameters = model.load_parameters(runs / "codes" / "tt" / "model_parameters.json")
     entry = parameters["codes"][7]
     samples = len(entry["gate_b"])
+    gate_a, gate_b = np.asarray(entry["gate_a"]), np.asarray(entry["gate_b"])
+    duty = measure.figures(runs / "codes" / "tt" / "command.log")["duty_best"]
     errors = np.arange(0, 16, 2) * 1e-12
     rows = []
     for kind in ("offset", "width difference"):
         for error in errors:
             shifted = dict(entry)
-            gate_b = np.asarray(entry["gate_b"])
             step = error / model.PERIOD * samples
             if kind == "offset":
                 shifted["gate_b"] = np.interp(np.arange(samples) - step, np.arange(samples), gate_b, period=samples).tolist()
             else:
-                gate_a = np.asarray(entry["gate_a"])
                 shifted["gate_a"] = stretch(gate_a, error / 2 / model.PERIOD * samples).tolist()
                 shifted["gate_b"] = stretch(gate_b, -error / 2 / model.PERIOD * samples).tolist()
             second, third = harmonics(parameters, shifted, (2, 3))
-            duty = figures(runs / "codes" / "tt" / "command.log")["duty_best"]
             pair = model.lo2_db(duty, error if kind == "width difference" else 0.0, error if kind == "offset" else 0.0)
             rows.append([kind, f"{error * 1e12:.0f}", f"{tones.db(abs(second) / abs(third)):.1f}", f"{pair:.1f}"])
     write_table(out / "lo2_timing.md", "2fLO against A/B timing error",
