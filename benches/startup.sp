@@ -1,25 +1,37 @@
-LO input stage start-up from a supply ramp
+upmix start-up from a 10 ns ramp on the vdd pin, code 7, baseband at its common mode
+.include ../spice/upmix.spice
+.include pa_input.sp
 
 * supply ramp, LO running from t = 0
-vsupply vdd_f 0 pwl(0 0 10n {vdd})
-vlo source 0 sin(0 0.4 800meg)
-rsource source lo_in 50
+vsupply vdd 0 pwl(0 0 10n {vdd})
+vlo lo_src 0 sin(0 0.4 800meg)
+rlo lo_src lo_in 50
 
-xdut lo_in lo vdd_f 0 lo_input
+* baseband at vcm, 50 ohm per pin
+vbbp bb_src_p 0 {vcm}
+vbbn bb_src_n 0 {vcm}
+rbbp bb_src_p bb_p 50
+rbbn bb_src_n bb_n 50
 
-* its load: the splitter input of angle_gen, two inverters on the same ramping supply
-xmnload1 load1 lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmpload1 load1 lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
-xmnload2 load2 lo 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xmpload2 load2 lo vdd_f vdd_f sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+* code 7 from a CMOS driver on the same supply
+vcode code_src 0 pwl(0 0 10n {vdd})
+rcode2 code_src code2 1k
+rcode1 code_src code1 1k
+rcode0 code_src code0 1k
 
-* upmix.settle reads startup.txt and prints startup_ns
+xdut lo_in bb_p bb_n code2 code1 code0 out_p out_n vdd 0 upmix
+xpa out_p out_n pa_input
+
+* upmix.settle reads startup.txt and prints startup_ns and settled_duty_pct
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lo) v(vdd_f)
-tran 1p 100n 0 1p
-wrdata startup.txt v(lo) v(vdd_f)
-.endc
+save v(xdut.lo) v(xdut.vdd_f)
+tran 2p 150n 0 4p
+wrdata startup.txt v(xdut.lo) v(xdut.vdd_f)
 
+* conduction loop lock time
+* Once the loop is in the top level, save v(xdut.xlock.vint), write it to startup.txt beside the LO
+* and print the loop's lock time here, from the same run.
+.endc
 .end

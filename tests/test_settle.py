@@ -28,7 +28,7 @@ def square(duties, vdd=1.2, first_rise=RAMP_END + 0.3e-9):
     return time, lo, supply
 
 
-def write_wave(path, time, lo, supply, header=" time            v(lo)           v(vdd_f)"):
+def write_wave(path, time, lo, supply, header=f" time  {LO_COLUMN}  {SUPPLY_COLUMN}"):
     rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e} " for t, a, b in zip(time, lo, supply))
     path.write_text(header + "\n" + rows + "\n")
     return path
@@ -39,14 +39,22 @@ def write_wave(path, time, lo, supply, header=" time            v(lo)           
 def test_exponential_settling_gives_the_known_time(start, vdd):
     tau = 5e-9
     duties = [0.5 + (start - 0.5) * math.exp(-number * PERIOD / tau) for number in range(60)]
-    first_good = next(number for number, duty in enumerate(duties) if abs(duty - 0.5) <= 0.01 - 1e-6)
+    first_good = next(number for number, duty in enumerate(duties) if abs(duty - 0.5) <= 0.0025 - 1e-6)
     time, lo, supply = square(duties, vdd)
 
     delay, final = startup(time, lo, supply)
 
+    # 0.2 of duty error down to 0.25 % takes tau ln 80, one tau ln 2 (2.8 LO periods) more than at 0.5 %
     assert delay == pytest.approx(0.3e-9 + first_good * PERIOD, abs=1e-12)
-    assert delay == pytest.approx(tau * math.log(20), abs=PERIOD)
+    assert delay == pytest.approx(tau * math.log(80), abs=PERIOD)
     assert final == pytest.approx(0.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("error, settled_from", [(0.0030, 10), (0.0020, 0), (-0.0030, 10), (-0.0020, 0)])
+def test_duty_tolerance_is_a_quarter_percent(error, settled_from):
+    time, lo, supply = square([0.5 + error] * 10 + [0.5] * 40)
+    delay, _ = startup(time, lo, supply)
+    assert delay == pytest.approx(0.3e-9 + settled_from * PERIOD, abs=1e-12)
 
 
 def test_a_late_missing_edge_restarts_the_count():
@@ -72,6 +80,18 @@ def test_an_unsettled_end_fails():
         startup(*square(duties))
 
 
+def test_a_slow_drift_inside_the_tolerance_fails():
+    duties = [0.5 + 0.0002 * number for number in range(40)]
+    with pytest.raises(SettleError, match="not settled"):
+        startup(*square(duties))
+
+
+def test_a_supply_that_never_came_up_fails():
+    time, lo, supply = square([0.5] * 30)
+    with pytest.raises(SettleError, match="supply is not up"):
+        startup(time, lo, np.zeros_like(supply))
+
+
 def test_lo_that_stops_toggling_fails():
     time, lo, supply = square([0.5] * 30)
     time = np.append(time, time[-1] + np.arange(1, 5000) * STEP)
@@ -84,7 +104,7 @@ def test_lo_that_stops_toggling_fails():
 def test_file_round_trip_and_printout(tmp_path, capsys):
     path = write_wave(tmp_path / "startup.txt", *square([0.5] * 30))
     time, columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
-    assert len(time) == len(columns["v(lo)"]) == len(columns["v(vdd_f)"])
+    assert len(time) == len(columns[LO_COLUMN]) == len(columns[SUPPLY_COLUMN])
 
     main([str(path)])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -102,12 +122,13 @@ def test_missing_file_fails(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     (" 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "does not begin with 'time'"),
-    (" time v(lo)\n 0.0 0.0\n 1e-12 0.1\n", "no column v\\(vdd_f\\)"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 garbage 0.1\n", "not numeric"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1\n", "line 3"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n", "only 1 data rows"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 0.0 0.1 0.1\n", "time does not increase"),
-    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 nan 0.1\n", "not finite"),
+    (" time v(xdut.lo)\n 0.0 0.0\n 1e-12 0.1\n", "no column v\\(xdut.vdd_f\\)"),
+    (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "no column v\\(xdut.lo\\), v\\(xdut.vdd_f\\)"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 garbage 0.1\n", "not numeric"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1\n", "line 3"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n", "only 1 data rows"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 0.0 0.1 0.1\n", "time does not increase"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 nan 0.1\n", "not finite"),
 ])
 def test_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "startup.txt"

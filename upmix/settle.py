@@ -1,4 +1,4 @@
-"""Start-up time of the LO input stage, from the waveform that the startup bench writes."""
+"""Start-up time of the LO at the lo node after the vdd ramp, from the waveform that the startup bench writes."""
 
 import math
 import os
@@ -12,13 +12,13 @@ from .tones import ToneError, read_wave
 
 PERIOD = 1 / 800e6
 RAMP_END = 10e-9
-DUTY_TOLERANCE = 0.01
-DRIFT_TOLERANCE = 0.0025
+DUTY_TOLERANCE = 0.0025
+DRIFT_TOLERANCE = 0.0005
 PERIOD_TOLERANCE = 0.05
 FINAL_PERIODS = 8
 WAVE_FILE = "startup.txt"
-LO_COLUMN = "v(lo)"
-SUPPLY_COLUMN = "v(vdd_f)"
+LO_COLUMN = "v(xdut.lo)"
+SUPPLY_COLUMN = "v(xdut.vdd_f)"
 
 
 class SettleError(ValueError):
