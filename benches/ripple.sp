@@ -1,9 +1,10 @@
-* upmix ripple bench: the sideband run with 10 mV at 35 MHz on vdd
+* upmix ripple bench: the sideband run with 10 mV at 35 MHz on vdd, measured once vdd_f has settled
 .include ../spice/upmix.spice
 .include pa_input.sp
 
 * rippled supply and LO source
-vsupply vdd 0 dc {vdd} sin({vdd} 0.01 35meg)
+.param ripple_mv = 10
+vsupply vdd 0 dc {vdd} sin({vdd} {ripple_mv/1000} 35meg)
 vlo lo_src 0 sin(0 0.4 800meg)
 rlo lo_src lo_in 50
 
@@ -25,9 +26,9 @@ xpa out_p out_n pa_input
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(xdut.xcore.ga_n)
-tran 2p 250n 0 4p
+save v(out_p) v(out_n) v(xdut.xcore.ga_n) v(vdd)
+tran 2p 350n 0 4p
 let out_diff = v(out_p) - v(out_n)
-wrdata ripple.txt out_diff v(xdut.xcore.ga_n)
+wrdata ripple.txt out_diff v(xdut.xcore.ga_n) v(vdd)
 .endc
 .end

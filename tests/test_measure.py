@@ -135,3 +135,48 @@ def test_codes_without_span_when_a_code_is_dead(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "dead_codes = 1" in printed
     assert "cg3_span_db" not in printed and "cg3_step_min_db" not in printed
+
+
+def write_ripple_run(folder, ripple, stop=350e-9):
+    """A ripple run with spurs at -40 and -50.5 dBc and pulse starts moving 1 ps peak at 35 MHz, the first
+    150 ns spoilt by a strong tone in the upper spur bin."""
+    time = np.arange(0, stop + 1e-15, 4e-12)
+    usb = 2.41e9
+    out = (0.1 * np.cos(2 * np.pi * usb * time) + 1e-3 * np.cos(2 * np.pi * (usb + 35e6) * time)
+           + 3e-4 * np.cos(2 * np.pi * (usb - 35e6) * time))
+    out += np.where(time < 140e-9, 0.05 * np.cos(2 * np.pi * (usb + 35e6) * time), 0.0)
+    gate = gate_wave(time - 1e-12 * np.sin(2 * np.pi * 35e6 * time), 0.1e-9, 150e-12)
+    vdd = 1.2 + ripple * np.sin(2 * np.pi * 35e6 * time)
+    rows = np.column_stack([time, out, gate, vdd])
+    np.savetxt(folder / "ripple.txt", rows, header="time out_diff v(xdut.xcore.ga_n) v(vdd)", comments="")
+
+
+def test_ripple_spurs_and_path_from_the_settled_window(tmp_path, capsys):
+    write_ripple_run(tmp_path, 0.01)
+    measure.ripple(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["spur_dbc"]) == pytest.approx(-40.0, abs=0.05)
+    assert float(figures["spur_upper_dbc"]) == pytest.approx(-40.0, abs=0.05)
+    assert float(figures["spur_lower_dbc"]) == pytest.approx(20 * np.log10(3e-3), abs=0.05)
+    assert float(figures["path_ps_per_mv"]) == pytest.approx(0.1, rel=0.03)
+
+
+def test_ripple_path_scales_with_the_ripple_at_the_pin(tmp_path, capsys):
+    write_ripple_run(tmp_path, 0.02)
+    measure.ripple(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["path_ps_per_mv"]) == pytest.approx(0.05, rel=0.03)
+
+
+def test_no_ripple_run_gives_spurs_alone(tmp_path, capsys):
+    write_ripple_run(tmp_path, 0.0)
+    measure.ripple(tmp_path)
+    printed = capsys.readouterr().out
+    assert "spur_lower_dbc = " in printed and "spur_upper_dbc = " in printed
+    assert "path_ps_per_mv = " not in printed
+
+
+def test_ripple_run_too_short_for_the_window(tmp_path):
+    write_ripple_run(tmp_path, 0.01, stop=250e-9)
+    with pytest.raises(ToneError, match="before the window end"):
+        measure.ripple(tmp_path)

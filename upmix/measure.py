@@ -19,6 +19,14 @@ DEAD_CONDUCTION = 0.005
 # the codes bench holds each code for 20 ns from here on and measures its last 10 ns
 CODES_START = 140e-9
 
+# The ripple bench starts from an operating point with the LO at rest, so vdd_f falls by about 30 mV
+# once the LO runs and settles with the filter's 21 to 36 ns. Its window starts 150 ns in to avoid that.
+RIPPLE_START = 150e-9
+RIPPLE_STOP = 350e-9
+
+# below this at the vdd pin the run is a no-ripple reference and gives no path sensitivity
+RIPPLE_FLOOR = 1e-4
+
 
 def crossings(time, values, level, rising):
     """Times at which the waveform crosses level upwards (rising) or downwards, interpolated linearly."""
@@ -219,10 +227,23 @@ def angle_gen_widths(folder):
 
 
 def ripple(folder):
-    time, columns = tones.read_wave(folder / "ripple.txt", 50e-9, 250e-9)
-    show("spur_dbc", tones.spur_dbc(time, columns["out_diff"], 50e-9, 250e-9))
-    starts, _ = pulses(time, columns["v(xdut.xcore.ga_n)"], 50e-9, 250e-9)
-    show("path_ps_per_mv", modulation(starts, tones.RIPPLE_FREQUENCY) * 1e12 / 10)
+    start, stop = RIPPLE_START, RIPPLE_STOP
+    time, columns = tones.read_wave(folder / "ripple.txt", start, stop,
+                                    names=("out_diff", "v(xdut.xcore.ga_n)", "v(vdd)"))
+    out = columns["out_diff"]
+    show("spur_dbc", tones.spur_dbc(time, out, start, stop))
+
+    sideband = abs(tones.tone(time, out, tones.UPPER_SIDEBAND, start, stop))
+    for name, sign in (("spur_upper_dbc", 1), ("spur_lower_dbc", -1)):
+        spur = abs(tones.tone(time, out, tones.UPPER_SIDEBAND + sign * tones.RIPPLE_FREQUENCY, start, stop))
+        show(name, db(spur / sideband))
+
+    ripple = abs(tones.tone(time, columns["v(vdd)"], tones.RIPPLE_FREQUENCY, start, stop))
+    if ripple < RIPPLE_FLOOR:
+        print(f"no ripple at the vdd pin ({ripple * 1e3:.3g} mV), so no path_ps_per_mv")
+        return
+    starts, _ = pulses(time, columns["v(xdut.xcore.ga_n)"], start, stop)
+    show("path_ps_per_mv", modulation(starts, tones.RIPPLE_FREQUENCY) * 1e12 / (ripple * 1e3))
 
 
 BENCHES = {"sideband": sideband, "codes": codes, "balance": balance, "ripple": ripple,

@@ -79,8 +79,9 @@ def ripple(runs, out, source):
         duty = measure.figures(runs / "codes" / corner / "command.log")["duty_best"]
 
         # start and end edges of pulse A at the switch gate, per volt of ripple at the vdd pin
-        time, columns = tones.read_wave(runs / "ripple" / corner / "ripple.txt", 50e-9, 250e-9)
-        starts, ends = measure.pulses(time, columns["v(xdut.xcore.ga_n)"], 50e-9, 250e-9)
+        window = measure.RIPPLE_START, measure.RIPPLE_STOP
+        time, columns = tones.read_wave(runs / "ripple" / corner / "ripple.txt", *window)
+        starts, ends = measure.pulses(time, columns["v(xdut.xcore.ga_n)"], *window)
         start, end = (measure.phasor(edges, tones.RIPPLE_FREQUENCY) / RIPPLE_AMPLITUDE for edges in (starts, ends))
         pole = 1 / (1 + 2j * math.pi * tones.RIPPLE_FREQUENCY * FILTER_RC)
 

@@ -40,7 +40,7 @@ the A/B offset.
 | angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, and a last stage starved near threshold from vbx), the 3-bit diode bank that sets the starving current |
 | driver | xschem/driver.sch | four identical chains of two inverters, 4u/2u then 16u/8u |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order; drawn and extracted |
-| upmix | spice/upmix.spice | top level, vdd_f filter, estimated loads of the routing that is not drawn |
+| upmix | spice/upmix.spice | top level, vdd_f filter with a power-up bypass, estimated loads of the routing that is not drawn |
 
 ## Ports
 
@@ -151,8 +151,8 @@ the sign-off. While working, one bench at one corner is run with
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
 | codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 to 7 in one run; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
-| ripple | sideband run with 10 mV at 35 MHz on vdd | spur_dbc, path_ps_per_mv |
-| startup | lo_input with the splitter's two input inverters as load, supply ramped from 0 in 10 ns | startup_ns, settled LO duty |
+| ripple | sideband run with 10 mV at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins (reported) |
+| startup | whole circuit, vdd pin ramped from 0 in 10 ns, LO from t = 0, baseband at vcm, code 7, 150 ns | startup_ns, settled LO duty |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
 | standby | whole circuit with the LO stopped, code 7, 300 ns transient | standby_ua (no row; run with `signoff sim`) |
 | angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | overlap widths, A/B offset and code settling per code (no row; run with `signoff sim`) |

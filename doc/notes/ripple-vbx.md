@@ -18,3 +18,6 @@ The final CI run, which also carries the smaller code legs and the 2.1 um stage-
 -30.04 dBc at ss_cold, met by 0.04 dB. Those sizing changes and the vbx filter were not
 separated, and the stage that carries the 0.288 ps/mV has not been found, so this row has almost
 no margin.
+
+With the window moved past the settling of vdd_f (note "Ripple spur from a settled supply"), the
+same circuit reads -31.22 dBc at ss_cold and the path 0.300 ps/mV, so the row has 1.2 dB to spare.

@@ -12,8 +12,9 @@ balance and codes windows, which sat between 50 and 80 ns, saw the same drift.
 
 Fix: the balance bench now measures over 150 to 160 ns (baseband at vcm) and 170 to 180 ns
 (200 mV DC), and the codes bench holds code 0 until 150 ns and measures each code from 140 ns
-on. The sideband and ripple benches keep the specification's 50 ns discard and 200 ns window,
-so their reported carrier and fLO products still carry some of the drift at the slow corners;
+on. The ripple bench now runs for 350 ns and measures from 150 ns on (note "Ripple spur from a
+settled supply"). The sideband bench keeps the specification's 50 ns discard and 200 ns window,
+so its reported carrier and fLO products still carry some of the drift at the slow corners;
 the conversion gain moved by less than 0.1 dB. With vdd_f settled, every code still conducts at
 tt (code 0 at an effective conduction of 0.022, span 12.8 dB), but with little margin over the
 driver's minimum pulse (see the note "Narrow codes did not reach the switches").
