@@ -41,7 +41,7 @@ xcd32 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 
 * power-up bypass across xrfilt
 * On a fast supply ramp xpucap lifts pu_sense with vdd, so the inverter holds pu_gate low and the
-* bypass charges vdd_f. pu_sense then falls back through xpures and releases the bypass about 10 ns
+* bypass charges vdd_f. pu_sense then falls back through xpures and releases the bypass 8 to 19 ns
 * after the ramp, close to the moment vdd_f reaches its loaded level. In operation pu_sense sits at
 * vss and pu_gate at vdd, so the bypass is off and the filter alone sets the ripple.
 * 2.6 ohm on at 1.2 V, so vdd_f follows the ramp within a few ns

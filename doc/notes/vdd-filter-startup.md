@@ -32,9 +32,10 @@ A PMOS bypass (800 um, 2.6 ohm on) is placed across the filter resistor and is o
 power-up. Its gate is driven by an inverter on vdd whose input, pu_sense, is lifted by a 2.4 pF
 cap_cmim from vdd and pulled back to vss by a 7.8 kohm rppd. On a fast ramp pu_sense follows vdd
 and the bypass charges vdd_f close to vdd. pu_sense falls back through the inverter's threshold
-about 10 ns after the ramp, when vdd_f is a few mV above its loaded level, and vdd_f then falls
-to that level through the filter. In operation pu_sense is at vss and the bypass gate at vdd, so the filter is
-unchanged for ripple. The circuit is in the "vdd_f supply filter" section of spice/upmix.spice.
+8 to 19 ns after the ramp (ff_cold to ss_cold). vdd_f peaks 4 to 12 mV above its loaded level
+and then falls to it through the filter. In operation pu_sense is at vss and the bypass gate at
+vdd, so the filter is unchanged for ripple. The circuit is in the "vdd_f supply filter" section
+of spice/upmix.spice.
 
 The release time was chosen in a scratch deck of the filter alone, with a resistor standing in
 for the chain's current. A 12 um rppd released the bypass before vdd_f was charged, and vdd_f
@@ -52,15 +53,15 @@ mixer_core, 150 ns transient) reads:
 | ss_cold | 25.2 | 50.17 | 1.061, 1.049 |
 | ff_cold | 13.8 | 49.79 | 1.288, 1.280 |
 
-What is left at the slow corners is mostly the self-bias of lo_input itself.
-
 ## Limits of the fix
 
 - The bypass takes up to about 160 mA at tt and 240 mA at ff_cold from the vdd pin during the
   10 ns ramp (filter-only scratch deck), against 69 mA through the rppd alone. The supply and its
   bond wire must deliver that, or the ramp will be slower.
-- A ramp much slower than the 19 ns release does not lift pu_sense past the inverter's threshold,
-  so the filter alone charges vdd_f. A 100 ns ramp would leave vdd_f about 0.25 V behind at its
-  end, and the LO could again take more than 50 ns. Only the 10 ns ramp has been simulated.
-- pu_sense discharges through the rppd only, so a supply that drops and returns within about
-  50 ns starts without the bypass.
+- A slow ramp does not lift pu_sense past the inverter's threshold. A 100 ns ramp lifts it to
+  about 0.2 V only, so the filter alone charges vdd_f, which ends the ramp about 0.25 V below its
+  loaded level (filter-only scratch deck), and the LO could again take more than 50 ns. The whole
+  circuit has been simulated with the 10 ns ramp only.
+- When vdd falls, xpucap pushes pu_sense below vss, and it recovers through the rppd with the
+  same 19 ns. A supply that drops and returns within about 50 ns gets less of the bypass. This
+  case has not been simulated.
