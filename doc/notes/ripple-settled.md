@@ -51,6 +51,6 @@ power-up bypass of the filter (note "Start-up through the vdd_f filter") leaves 
 as it was. The settled window gains 1.2 dB at ss_cold, and the path moves 0.30 ps/mV there
 against the 0.19 ps/mV budget.
 
-Every figure here comes from `signoff sim signoff/upmix.toml ripple --corner CORNER` (and the
-scratch copy for the zero rows) on this deck, with schematic leaves and the extracted mixer_core.
-A 350 ns run takes 4.4 to 5.5 minutes of one core per corner.
+Every figure here comes from `signoff sim signoff/upmix.toml ripple --corner CORNER` on commit
+4102e4d (and the scratch copy of its deck for the zero rows), with schematic leaves and the
+extracted mixer_core. A 350 ns run takes 4.4 to 5.5 minutes of one core per corner.

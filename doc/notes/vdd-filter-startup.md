@@ -8,7 +8,8 @@ to the first LO period at the lo node after which every period stays within 0.25
 duty.
 
 With the filter alone, the LO at tt settled 72.6 ns after the ramp, against a limit of 50 ns
-(`signoff sim signoff/upmix.toml startup --corner tt`, schematic leaves, extracted mixer_core).
+(`signoff sim signoff/upmix.toml startup --corner tt` on commit 0d88797, schematic leaves,
+extracted mixer_core).
 
 ## Cause
 
@@ -43,8 +44,8 @@ stayed more than 20 mV below its final value until 34 to 36 ns at tt, ss_cold an
 20 um one held vdd_f at vdd too long (32 ns at tt). 15 um puts vdd_f within 20 mV by 16 to 22 ns
 at the same three corners.
 
-With the bypass, `signoff sim signoff/upmix.toml startup` (schematic leaves, extracted
-mixer_core, 150 ns transient) reads:
+With the bypass, `signoff sim signoff/upmix.toml startup` on commit 95dbaa1 (schematic leaves,
+extracted mixer_core, 150 ns transient) reads:
 
 | corner | startup_ns | settled duty (%) | vdd_f peak, final (V) |
 |---|---|---|---|
