@@ -29,9 +29,5 @@ set wr_vecnames
 save v(xdut.lo) v(xdut.vdd_f)
 tran 2p 150n 0 4p
 wrdata startup.txt v(xdut.lo) v(xdut.vdd_f)
-
-* conduction loop lock time
-* Once the loop is in the top level, save v(xdut.xlock.vint), write it to startup.txt beside the LO
-* and print the loop's lock time here, from the same run.
 .endc
 .end
