@@ -7,7 +7,7 @@ NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
 PYTHON ?= python3
 
-.PHONY: all setup netlists layout picture plots records test check sideband signoff clean
+.PHONY: all setup netlists layout picture plots records core_sweep test check sideband signoff clean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -50,6 +50,16 @@ plots:
 
 records:
 	$(PYTHON) -m upmix.records $(RUNS) doc/records "$(RUN_NAME)"
+
+# cg3 against conduction of mixer_core alone, about 20 minutes of one core a corner (make -j3 core_sweep)
+SWEEP_CORNERS = tt ss_hot ss_cold ff_cold
+SWEEP_SOURCE ?= the core_sweep runs in build/sweep
+
+core_sweep: $(SWEEP_CORNERS:%=core_sweep_%)
+	$(PYTHON) -m upmix.sweep record doc/records/core_sweep.md "$(SWEEP_SOURCE)" $(foreach corner,$(SWEEP_CORNERS),$(corner)=build/sweep/$(corner)/spec/core_sweep/$(corner))
+
+core_sweep_%: netlists layout
+	signoff sim $(CONFIG) core_sweep --corner $* --out build/sweep/$*
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:

@@ -90,7 +90,7 @@ def test_switch_table_missing_or_garbled(tmp_path):
     with pytest.raises(ToneError, match="codes_switch.txt"):
         measure.switch_table(tmp_path)
     (tmp_path / "codes_switch.txt").write_text(" v-sweep g_mid\n" + "".join(f" {k} 1e-3\n" for k in range(20)))
-    with pytest.raises(ToneError, match="three conductances"):
+    with pytest.raises(ToneError, match="3 columns"):
         measure.switch_table(tmp_path)
 
 
@@ -100,14 +100,18 @@ def test_command_fails_on_a_missing_waveform(tmp_path, capsys):
     assert "sideband.txt" in str(stop.value)
 
 
-def write_codes_run(folder, dead_code):
-    """A codes run whose code k has gate pulses of 40 + 15k ps, and none at dead_code (which keeps a residue)."""
+def write_codes_run(folder, dead_code, gains_db=None):
+    """A codes run whose code k has gate pulses of 40 + 15k ps and cg3 = 20 log10((k + 1) / 40), none at
+    dead_code (which keeps a residue), and the cg3 in dB that gains_db gives for some codes."""
+    gains_db = gains_db or {}
     time = np.arange(0, 300.002e-9, 2e-12)
     gate_a = np.full_like(time, 1.2)
     out = np.zeros_like(time)
     for code in range(8):
         inside = (time >= 130e-9 + 20e-9 * code) & (time < 150e-9 + 20e-9 * code)
         amplitude = 1e-12 if code == dead_code else 0.01 * (code + 1)
+        if code in gains_db:
+            amplitude = 2 * 0.2 * 10 ** (gains_db[code] / 20)
         out[inside] = amplitude * np.cos(2 * np.pi * 2.4e9 * time[inside])
         if code != dead_code:
             gate_a[inside] = gate_wave(time[inside], 0.1e-9, 40e-12 + 15e-12 * code)
@@ -135,3 +139,47 @@ def test_codes_without_span_when_a_code_is_dead(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "dead_codes = 1" in printed
     assert "cg3_span_db" not in printed and "cg3_step_min_db" not in printed
+
+
+def codes_figures(folder, capsys):
+    measure.codes(folder)
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_codes_known_gains(tmp_path, capsys):
+    write_codes_run(tmp_path, dead_code=None)
+    figures = codes_figures(tmp_path, capsys)
+    assert float(figures["cg3_db_0"]) == pytest.approx(20 * np.log10(1 / 40), abs=0.01)
+    assert float(figures["cg3_db_7"]) == pytest.approx(20 * np.log10(8 / 40), abs=0.01)
+    assert float(figures["width_a_ps_0"]) == pytest.approx(40, abs=0.5)
+
+
+def test_codes_just_above_the_floor_are_live(tmp_path, capsys):
+    write_codes_run(tmp_path, dead_code=None, gains_db={0: measure.DEAD_CG3_DB + 0.05})
+    figures = codes_figures(tmp_path, capsys)
+    assert figures["dead_codes"] == "0"
+    assert float(figures["cg3_span_db"]) == pytest.approx(20 * np.log10(8 / 40) - measure.DEAD_CG3_DB - 0.05, abs=0.01)
+    assert "width_a_ps_0" in figures
+
+
+@pytest.mark.parametrize("below, above", [(0, 1), (1, 0)])
+def test_codes_just_below_the_floor_are_dead(tmp_path, capsys, below, above):
+    floor = measure.DEAD_CG3_DB
+    write_codes_run(tmp_path, dead_code=None, gains_db={below: floor - 0.05, above: floor + 0.05})
+    figures = codes_figures(tmp_path, capsys)
+    assert figures["dead_codes"] == "1"
+    assert "cg3_span_db" not in figures and "cg3_step_min_db" not in figures
+    assert f"width_a_ps_{above}" in figures and f"width_a_ps_{below}" not in figures
+
+
+def test_codes_command_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["codes", str(tmp_path)])
+    assert "codes_switch.txt" in str(stop.value)
+    write_codes_run(tmp_path, dead_code=None)
+    lines = (tmp_path / "codes.txt").read_text().splitlines()
+    lines[5000] = lines[5000].replace(" ", " nan ", 1)
+    (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["codes", str(tmp_path)])
+    assert "codes.txt: line 5001" in str(stop.value)

@@ -12,9 +12,10 @@ from .tones import ToneError, db
 
 PERIOD = 1 / tones.LO_FREQUENCY
 
-# A code whose switches conduct for less than 6 ps a period gives no gain figure worth comparing:
-# its 3fLO tone is numerical residue, and a span or step taken from it would pass for the wrong reason.
-DEAD_CONDUCTION = 0.005
+# A code whose cg3 is below this floor is dead: no span or step is taken from it, because its 3fLO
+# tone is the residue of switches that never turn on. The floor is set above the residue measured
+# by the core_sweep bench (doc/records/core_sweep.md).
+DEAD_CG3_DB = -40.0
 
 # the codes bench holds each code for 20 ns from here on and measures its last 10 ns
 CODES_START = 140e-9
@@ -131,16 +132,18 @@ def sideband(folder):
         show(name, db(abs(tones.tone(time, out, frequency, 50e-9, 250e-9)) / reference))
 
 
-def switch_table(folder):
-    """The replica switch's conductance against its gate voltage, with the source at vcm and vcm +/- 100 mV."""
-    path = folder / "codes_switch.txt"
+def switch_table(folder, name="codes_switch.txt", columns=("mid", "hi", "lo")):
+    """The replica switch's conductance against its gate voltage, with the source at vcm and vcm +/- 100 mV,
+    and any further columns that the deck writes after them."""
+    path = folder / name
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
         raise ToneError(f"{path}: cannot read the conductance table ({error})") from None
-    if data.shape[1] != 4 or len(data) < 10:
-        raise ToneError(f"{path}: expected the gate sweep and three conductances, got an array of {data.shape}")
-    return {"gate": data[:, 0], "mid": data[:, 1], "hi": data[:, 2], "lo": data[:, 3]}
+    if data.shape[1] != len(columns) + 1 or len(data) < 10:
+        raise ToneError(f"{path}: expected the gate sweep and {len(columns)} columns ({', '.join(columns)}), "
+                        f"got an array of {data.shape}")
+    return {"gate": data[:, 0]} | {column: data[:, index] for index, column in enumerate(columns, 1)}
 
 
 def codes(folder):
@@ -160,11 +163,11 @@ def codes(folder):
         show(f"conduction_ps_{code}", shares[-1] * PERIOD * 1e12)
         for side in ("hi", "lo"):
             show(f"duty_{side}_{code}", conduction(time, gate_a, table["gate"], table[side], start, stop))
-        if shares[-1] >= DEAD_CONDUCTION:
+        if gains[-1] >= DEAD_CG3_DB:
             width_a, width_b, _ = timing(time, gate_a, gate_b, start, stop)
             show(f"width_a_ps_{code}", width_a * 1e12)
             show(f"width_b_ps_{code}", width_b * 1e12)
-    dead = sum(share < DEAD_CONDUCTION for share in shares)
+    dead = sum(gain < DEAD_CG3_DB for gain in gains)
     show("dead_codes", dead)
     if not dead:
         show("cg3_step_min_db", min(np.diff(gains)))

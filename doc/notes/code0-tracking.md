@@ -2,9 +2,9 @@
 
 With the pulses cut at the switch gates, code 0 is an overlap of t and tdn at the NAND2 inputs
 that is only a few picoseconds longer than the dead overlap, the longest one that still leaves
-the switches off. The codes bench needs code 0 to conduct at least 0.005 of a period (its floor
-for a gain figure worth comparing), and the cg3_span row needs code 0 at or below about 0.009
-at tt. The conduction grows by about 0.001 per picosecond of overlap, so the code-0 overlap must
+the switches off. The codes bench needed code 0 to conduct at least 0.005 of a period (its floor
+for a gain figure worth comparing, since replaced by a cg3 floor of -40 dB set from the core
+sweep's residue), and the cg3_span row needs code 0 at or below about 0.009 at tt. The conduction grows by about 0.001 per picosecond of overlap, so the code-0 overlap must
 sit within about 2 ps of its target at every corner.
 
 ## What failed
