@@ -51,7 +51,7 @@ plots:
 records:
 	$(PYTHON) -m upmix.records $(RUNS) doc/records "$(RUN_NAME)"
 
-# cg3 against conduction of mixer_core alone, about 20 minutes of one core a corner (make -j3 core_sweep)
+# cg3 against conduction of mixer_core alone, 25 to 30 minutes of one core a corner (make -j3 core_sweep)
 SWEEP_CORNERS = tt ss_hot ss_cold ff_cold
 SWEEP_SOURCE ?= the core_sweep runs in build/sweep
 

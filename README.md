@@ -125,6 +125,13 @@ temperature" gives the five attempts. The LO duty at the sf and fs crossings (49
 crossings are in the note "Crossings". `signoff/pending`
 lists every open item with its figure.
 
+The core sweep (record "cg3 against conduction, mixer_core alone") steps the overlap of the
+extracted core alone and gives cg3 against conduction at the four corners, from which the
+targets of a conduction loop can be read. cg3 reaches -24 dB at 0.0062 to 0.0072 of a period and
+reads -25.0 to -26.0 dB at 0.005. A code is dead, and the codes bench takes no span or step from
+it, when its cg3 is below -40 dB. That floor is 13.8 dB above the largest cg3 that switches which
+never turn on give (ss_hot), and it is met at 0.00016 to 0.00040 of a period.
+
 ## Running it
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, GNU make, Python 3 with
@@ -156,6 +163,7 @@ the sign-off. While working, one bench at one corner is run with
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
 | standby | whole circuit with the LO stopped, code 7, 300 ns transient | standby_ua (no row; run with `signoff sim`) |
 | angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | overlap widths, A/B offset and code settling per code (no row; run with `signoff sim`) |
+| core_sweep (`make -j3 core_sweep`) | extracted core alone, inputs through kit inverters, the t/tdn overlap stepped from 0 to 230 ps in one run | conduction and cg3 per step, the residue of switches that never turn on, the conduction at -24 dB and cg3 at 0.005 and 0.10 (no row; writes doc/records/core_sweep.md) |
 | core_edges (signoff/mixer_core.toml) | extracted core alone, inputs through kit inverters | gate_fall_ps |
 | coupling (signoff/mixer_core.toml) | capacitors of the extracted core | gate_coupling_ff, input_coupling_ff |
 
@@ -190,12 +198,14 @@ SIGNOFF OPEN for upmix, with only the rows of `signoff/pending` open. The earlie
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
-minutes for each balance sample with the extracted core. `make records` takes about 15 s.
+minutes for each balance sample with the extracted core. `make records` takes about 15 s. The
+core sweep is not part of CI: its 137 steps take 25 to 30 minutes of one core a corner.
 
 ## Documents
 
 - doc/datasheet.rst: the datasheet, every figure with its source and run.
 - doc/design_review.rst: the review findings and the runs that cover them.
-- doc/records/: the model's records, written by `make records` (generated, with their source named).
+- doc/records/: the model's records, written by `make records`, and the core sweep, written by
+  `make core_sweep` (generated, with their source named).
 - doc/notes/: one note per design failure, with its cause and fix.
 - signoff/pending: every figure not met yet and every part not built yet.
