@@ -34,8 +34,9 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        a kit rppd resistor, together with a threshold-referenced rppd loop that partly
        offsets the slow corners.
      - Runs now: the codes bench at every corner prints ``duty_best`` and the effective
-       conduction of every code. It reads 0.120 at tt, 0.157 at ss_hot and 0.168 at ss_cold,
-       so the duty_best row is still open at ss_cold.
+       conduction of every code. Since the pulses are cut at the switch gates it reads 0.084
+       at tt, 0.130 at ss_hot and 0.132 at ss_cold in the CI run (extracted mixer_core), so the
+       row is met.
    * - R3
      - Seven CMOS stages on a rippled supply move the pulses by 0.55 to 0.73 ps/mV, so a
        10 mV ripple gives spurs of -27.6 to -25.2 dBc against -30 dBc.
@@ -306,3 +307,108 @@ run outside CI, as the notes describe.
      - Not changed. The datasheet asks for less than about 2 mV of ripple below 10 MHz.
      - Run outside CI: the record "Ripple spur against frequency" (``make records``), from
        the edge modulation in the CI run's ripple waveforms.
+
+Review of the second circuit and of the conduction-loop plan
+------------------------------------------------------------
+
+The second circuit's CI run (pulses cut at the switch gates, mixer_core drawn) was read with
+runs outside CI, and the plan for a conduction loop was read against it. L5, L6 and D5 belong to
+the model's block runs and the carrier margin, which come after the loop. Figures named
+"scratch" come from netlists run outside CI, as the notes describe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - The span cannot be held open-loop. The core alone needs 20 ps (ff_cold) to 57 ps
+       (ss_cold) of NAND2 input overlap before it conducts, because the gate must first fall
+       from vdd to vbb - \|Vtp\|, so code 0 conducted 0.0064 to 0.045 of a period and the span
+       read 2.15 to 11.12 dB.
+     - serious
+     - Lock the conduction with a sense finger on each switch gate, a reference finger held
+       on and an integrating loop on the common starving bias. Not built yet: a first cut did
+       not settle (note "The first conduction loop did not settle").
+     - Run outside CI: the core sweep (record "cg3 against conduction, mixer_core alone")
+       gives the longest dead overlap as 28, 47, 55 and 17 ps at tt, ss_hot, ss_cold and
+       ff_cold. cg3_span stays open in ``signoff/pending``.
+   * - L2
+     - The startup bench ramped vdd_f directly. With the filter in the bench the LO took
+       72.6 ns at tt to settle within 0.25 % of its duty, against 50 ns, and the old check
+       accepted 1 %.
+     - serious
+     - The bench ramps the vdd pin of the whole top level through the filter and measures to
+       0.25 %. A power-up bypass across the filter resistor, released by an RC 8 to 19 ns after
+       the ramp, charges vdd_f (note "Start-up through the vdd_f filter").
+     - Runs now: the startup bench at every corner (13.8 to 25.2 ns in scratch ``signoff sim``
+       runs). The loop's lock time waits for the loop.
+   * - L3
+     - The ripple figure carried the settling of vdd_f. Without ripple the spur bins already
+       read -47.8 dBc at ss_cold over 50 to 250 ns, so the -30.04 dBc of the row was decided by
+       about 1 dB of settling.
+     - serious
+     - The ripple bench runs 350 ns and measures over 150 to 350 ns, and prints both spur bins.
+     - Runs now: the ripple bench at every corner. The same deck with no ripple reads the spur
+       bins at or below -77.1 dBc at every corner (note "Ripple spur from a settled supply").
+   * - L4
+     - The top step is 0.027 dB at ss_cold (code 6 to 7), and the model reads it as -0.009 dB,
+       so the monotonic row can flip on any small change.
+     - serious
+     - Conduction targets spaced on the transistors' cg3 curve, code 7 near 0.10 and every step
+       at least 0.5 dB. The curve exists (core sweep): 0.10 gives -9.4 to -10.7 dB and 0.005
+       gives -25.0 to -26.0 dB at the four corners. The targets wait for the loop.
+     - Runs now: the codes bench prints every step. Not built yet: the locked targets.
+   * - P1
+     - Gates held just above conduction from a replica rail: a NAND2 whose pull-ups sit on a
+       0.34 to 0.66 V rail cannot pull the gates back up, and with an ideal pull-up a 20 ps
+       code 0 still spread 11 dB in cg3 over the corners.
+     - serious
+     - Dropped in favour of the loop of L1.
+     - None needed.
+   * - D1
+     - Targets taken from the ideal-switch deck misplace code 0, because the transistors give
+       more cg3 at small conduction (-22.6 dB at 0.0064 at ff_cold against about -29 dB).
+     - serious
+     - Targets from the transistors' curve at each corner. The core sweep puts -24 dB at a
+       conduction of 0.0066, 0.0072, 0.0062 and 0.0063 at tt, ss_hot, ss_cold and ff_cold, and
+       the ss_hot curve from 0.003 to 0.007 was run first.
+     - Run outside CI: ``make core_sweep`` (record "cg3 against conduction, mixer_core
+       alone"). The sf and fs corners and mismatch were not run.
+   * - D2
+     - A sense drain 0.45 V below its source reads runts at 0.53 to 0.80 of the bench's
+       conduction.
+     - serious
+     - Sense and reference drains near vcm_s - 10 mV. The first cut showed a second error: a
+       sense drain on 0.8 pF settles 3.1 mV above the drain voltage that an ideal source gives
+       for the same mean current, because the gate's fall pulls it down during each pulse
+       (scratch, tt). The sense must hold the drop during the pulse, not only on average.
+     - Not built yet (note "The first conduction loop did not settle").
+   * - D3
+     - The loop gain spreads about 5:1 over codes and corners and the loop carries about
+       0.55 ns of delay.
+     - serious
+     - A preset of the bias per code and a gain scaled with the code. The first cut had
+       neither and either ran a relaxation cycle or slewed for 100 ns (scratch, tt); at code 0
+       the largest error current is the 100 nA sink, so the sense node moves by about
+       0.12 mV/ns.
+     - Not built yet.
+   * - D4
+     - Three bit-weighted legs are linear in the code and cannot make a geometric ladder.
+     - serious
+     - Eight legs behind a 3-to-8 decoder of series NMOS switches (2, 3, 5, 7, 11, 17, 26 and
+       40 units against 200 for the reference in the first cut).
+     - Not built yet.
+   * - D6
+     - The codes bench called a code dead below 0.005 of a period, a round number that a
+       code-0 band of 0.005 +/- 15 % crosses.
+     - serious
+     - A code is dead when its cg3 is below -40 dB, 13.8 dB above the largest residue of
+       switches that never turn on (-53.8 dB at ss_hot) and at least 13.1 dB below the cg3 at
+       0.00425 of a period.
+     - Runs now: the codes bench, with short tests of the floor in both orders. The residue per
+       corner is in the core sweep record.
