@@ -120,10 +120,12 @@ from the same CI run. The codes plot shows the model's cg3 beside the transistor
 The span is the one row of the transistors that stays open. Code 0 conducts too long wherever
 the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
 stops conducting at ff_cold and ss_cold. The note "Code 0 does not track the switch turn-on over
-temperature" gives the five attempts. The LO duty at the sf and fs crossings (49.06 % and
-50.86 %) also stays open after three attempts (note "LO duty follows the MOS skew"), and the
-crossings are in the note "Crossings". `signoff/pending`
-lists every open item with its figure.
+temperature" gives the five attempts. The fix is a loop that locks the conduction of each code,
+sensed by a finger on each switch gate. It is not in the circuit yet, because its first cut did
+not settle and its sense drain read high (note "The first conduction loop did not settle").
+The LO duty at the sf and fs crossings (49.06 % and 50.86 %) also stays open after three
+attempts (note "LO duty follows the MOS skew"), and the crossings are in the note "Crossings".
+`signoff/pending` lists every open item with its figure.
 
 The core sweep (record "cg3 against conduction, mixer_core alone") steps the overlap of the
 extracted core alone and gives cg3 against conduction at the four corners, from which the
