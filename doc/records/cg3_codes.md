@@ -1,6 +1,6 @@
 # cg3 and the sideband gain against code
 
-Transistor figures and model figures from the codes bench of the CI run of 23 December 2026 (commit 24e4e28), folder build/signoff/upmix/spec (schematic leaves, extracted mixer_core), written by `make records`. cg3 is the 3fLO tone over twice the DC input, which equals the 2.41 GHz sideband gain of a baseband sine of the same peak, so the model's cg3 is also its sideband gain. The last column is the sideband bench (code 7, 10 MHz sine).
+Transistor figures and model figures from the codes bench of the CI run of 23 December 2026 (commit e2f3507), folder build/signoff/upmix/spec (schematic leaves, extracted mixer_core), written by `make records`. cg3 is the 3fLO tone over twice the DC input, which equals the 2.41 GHz sideband gain of a baseband sine of the same peak, so the model's cg3 is also its sideband gain. The last column is the sideband bench (code 7, 10 MHz sine).
 
 | corner | code | conduction | cg3 transistors (dB) | cg3 model (dB) | model less transistors (dB) | sideband gain, transistors (dB) |
 |---|---|---|---|---|---|---|

@@ -1,10 +1,10 @@
 # Products at the PA input
 
-Model output harmonics for a DC baseband, relative to the 3fLO tone, from the parameter files of the CI run of 23 December 2026 (commit 24e4e28), folder build/signoff/upmix/spec. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor column is flo_plus_dbc of the sideband bench (code 7). Written by `make records`.
+Model output harmonics for a DC baseband, relative to the 3fLO tone, from the parameter files of the CI run of 23 December 2026 (commit e2f3507), folder build/signoff/upmix/spec. A baseband tone puts each product at k fLO +/- fBB with the same ratio. The transistor column is flo_plus_dbc of the sideband bench (code 7). Written by `make records`.
 
 | corner | code | fLO +/- fBB (dBc) | fLO + fBB, transistors (dBc) | 5fLO +/- fBB (dBc) | 2fLO from the recorded gates (dBc) |
 |---|---|---|---|---|---|
-| tt | 0 | -24.3 |  | -17.3 | -60.3 |
+| tt | 0 | -24.3 |  | -17.3 | -60.4 |
 | tt | 1 | -24.5 |  | -17.6 | -60.5 |
 | tt | 2 | -24.8 |  | -17.7 | -60.8 |
 | tt | 3 | -25.1 |  | -17.8 | -61.0 |
