@@ -13,8 +13,7 @@ Every figure below names its source and its run. "Transistors" means the whole c
 lo_input, angle_gen and the driver simulated from their schematics and mixer_core from its
 extracted layout (capacitance only). "Model" means the Fourier model of ``upmix/model.py``, fed
 at each corner by the codes bench. The CI run is ``.ci/run`` in a clean clone with an empty
-HOME on 23 December 2026 (``signoff run signoff/upmix.toml``, commit 24e4e28, repeated with the
-same figures by the final run of commit 9542195); its corners are those of the specification,
+HOME on 23 December 2026 (``signoff run signoff/upmix.toml``, commit e2f3507); its corners are those of the specification,
 and its mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
@@ -166,33 +165,33 @@ mismatch.
      - model and transistors, CI run
    * - carrier at 3fLO, baseband at vcm (balance)
      - at most -30 dBc
-     - -49.9 dBc
-     - -39.2 dBc
-     - -31.1 dBc
-     - transistors, CI run, 20 samples
+     - -58.0 dBc
+     - -40.2 dBc
+     - **-29.6 dBc**
+     - transistors, CI run, 20 samples; missed on sample 10
    * - carrier stretch goal (balance)
      - at most -40 dBc
      -
      -
-     - **-31.1 dBc**
+     - **-29.6 dBc**
      - transistors, CI run; missed
    * - 2fLO over 3fLO, 200 mV DC input (balance)
      - at most -35 dB
-     - -57.2 dB
-     - -48.5 dB
+     - -65.9 dB
+     - -50.5 dB
      - -40.9 dB
      - transistors, CI run, 20 samples
-   * - ripple spur, 10 mV at 35 MHz on vdd (ripple)
+   * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
-     - -43.4 dBc
-     - -38.0 dBc
-     - -30.04 dBc
+     - -43.8 dBc
+     - -38.6 dBc
+     - -31.2 dBc
      - transistors, CI run
-   * - start-up after the supply ramp (startup)
+   * - start-up from a 10 ns ramp on the vdd pin, through the filter (startup)
      - at most 50 ns
-     - 6.3 ns
-     - 8.8 ns
-     - 11.4 ns
+     - 13.8 ns
+     - 18.8 ns
+     - 25.2 ns
      - transistors, CI run
    * - lo_input loop phase margin (loop)
      - at least 60°
@@ -209,8 +208,11 @@ mismatch.
 
 The cg3 span misses its row at every corner and stays listed in ``signoff/pending``, for the
 reasons in the note "Code 0 does not track the switch turn-on over temperature". The carrier
-misses its stretch goal, which is reported and not bound; the note "The carrier comes from the
-core switches" gives the reason.
+row is missed on one of its 20 samples (-29.6 dBc, the next worst -34.8 dBc) and is listed there
+too. The power-up bypass of the filter put five devices ahead of the blocks, so every sample drew
+new mismatch, and the row sits on the tail of its distribution. The carrier misses its stretch
+goal, which is reported and not bound; the note "The carrier comes from the core switches" gives
+the reason.
 
 Per corner
 ----------
@@ -330,12 +332,12 @@ powers by the best code's conduction (the switches conduct for 2·D of a period)
 Supply ripple
 -------------
 
-A 10 mV, 35 MHz tone on vdd gives a spur of -30.04 dBc at ss_cold and lower elsewhere (ripple
-bench, CI run). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
+A 10 mV, 35 MHz tone on vdd gives a spur of -31.2 dBc at ss_cold and lower elsewhere (ripple
+bench, CI run, measured from 150 ns on, once vdd_f has settled). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
 model's record "Ripple spur against frequency" (``make records``, table and plot) moves the
 pulse edges as they moved in the CI run's ripple waveforms and refers them to other frequencies
-through that pole. It puts a 10 mV tone at 1 MHz at -18.8 to -30.6 dBc over the corners, and it
-reads 0.7 to 2.3 dB below the transistors at 35 MHz, so the low-frequency figures are
+through that pole. It puts a 10 mV tone at 1 MHz at -18.4 to -30.4 dBc over the corners, and with
+both edges moving it reads 0.1 to 0.9 dB below the transistors at 35 MHz, so the low-frequency figures are
 optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
 for -30 dBc at ss_cold.
 

@@ -58,8 +58,10 @@ driver, and t, c, tdn and cdn from the driver to the core.
 ## Results
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
-makes (`.ci/run`, 23 December 2026, commit 24e4e28; the final CI run of commit 9542195 gave
-the same figures to the last digit). lo_input, angle_gen and the driver are simulated from their
+makes (`.ci/run`, 23 December 2026, commit e2f3507, which added the power-up bypass of the
+vdd_f filter and the benches that ramp the vdd pin and measure the ripple from a settled supply).
+Figures of the rows that the change did not touch repeat the run of commit 9542195 to the last
+digit, except the balance rows, whose mismatch samples were drawn afresh (pending row carrier). lo_input, angle_gen and the driver are simulated from their
 schematics (xschem leaves netlisted by `make`, kit models, estimated loads for the routing that
 is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
 "ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
@@ -73,20 +75,20 @@ tt.
 | smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 0.38 dB | 0.06 dB | 0.03 dB | 0.53 dB |
 | code-0 and best-code conduction (codes.duty_0, duty_best), ext | best code at most 1/6 at ss | 0.019, 0.084 | 0.045, 0.130 | 0.045, 0.132 | 0.0064, 0.057 |
 | A/B width at code 7 (codes.width_a_ps_7, width_b_ps_7), ext | budget 1 ps apart | 157.7, 158.0 ps | 236.3, 236.5 ps | 239.5, 239.6 ps | 110.0, 110.3 ps |
-| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -31.1 dBc | | | |
+| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | **-29.6 dBc** | | | |
 | 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -40.9 dB | | | |
-| A/B offset and width difference over 20 samples (balance), ext | | -10.9 to 5.3 ps, -11.0 to 6.8 ps | | | |
-| ripple spur at 2.41 GHz ± 35 MHz (ripple.spur_dbc), ext | at most -30 dBc | -38.0 dBc | -31.8 dBc | -30.04 dBc | -43.4 dBc |
-| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.116 | 0.227 | 0.288 | 0.069 |
-| start-up after the supply ramp (startup.startup_ns) | at most 50 ns | 8.8 ns | 11.4 ns | 11.4 ns | 6.3 ns |
-| settled LO duty (startup.settled_duty_pct) | budget 50 ± 0.25 % | 49.93 % | 50.13 % | 50.17 % | 49.85 % |
+| A/B offset and width difference over 20 samples (balance), ext | | -10.9 to 9.0 ps, -10.6 to 14.6 ps | | | |
+| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -32.6 dBc | -31.2 dBc | -43.8 dBc |
+| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.120 | **0.236** | **0.300** | 0.071 |
+| start-up from a 10 ns ramp on the vdd pin, through the filter (startup.startup_ns), ext | at most 50 ns | 18.8 ns | 25.1 ns | 25.2 ns | 13.8 ns |
+| settled LO duty (startup.settled_duty_pct), ext | budget 50 ± 0.25 % | 49.89 % | 50.11 % | 50.17 % | 49.79 % |
 | lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
 | model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.46 dB | 0.50 dB | 0.62 dB | 0.46 dB |
 | output noise density at 2.41 GHz, code 7 (codes.noise_nv_rthz), .noise estimate, ext | reported | 3.28 nV/√Hz | 3.66 nV/√Hz | 2.81 nV/√Hz | 2.76 nV/√Hz |
 | power, code 7 (sideband.power_mw), ext | reported off tt | 2.51 mW | 1.81 mW | 1.87 mW | 3.41 mW |
 | supply current with the LO stopped (standby.standby_ua), ext, outside CI | reported | 652 µA | 312 µA | 219 µA | 1288 µA |
 
-Bold figures miss their row. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
+Bold figures miss their row or budget. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
 CI run) passes DRC and LVS, its switch gates fall in 23.1 ps at tt, 32.7 ps at ss_cold and
 16.3 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at most 0.3 fF),
 and it takes 28.6 µm by 33.8 µm (967 µm²). All three planted faults are caught in that run: the
@@ -96,8 +98,12 @@ layout script fail LVS.
 
 Reported, not bound (same run): the lower sideband at 2.39 GHz is -10.14 dB at tt, the
 fLO ± fBB products sit 24.4 and 24.8 dB below the sideband at tt (23 dB at worst), and the carrier
-of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-31.1 dBc
-worst sample). The standby row of the table comes from `signoff sim signoff/upmix.toml standby`
+of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-29.6 dBc
+worst sample). The carrier row itself is missed on one of the 20 samples (sample 10, -29.6 dBc,
+next worst -34.8 dBc). The five devices of the power-up bypass stand ahead of the blocks in the
+netlist, so every sample drew new mismatch, and the row was always on the tail of its
+distribution (review row L6). It is listed in `signoff/pending` until the core switches are
+resized for it. The standby row of the table comes from `signoff sim signoff/upmix.toml standby`
 (a 300 ns transient with the LO stopped) on the same circuit.
 
 The model reads 0.2 to 0.6 dB below the transistors at every code and corner. It solves the
