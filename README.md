@@ -196,13 +196,13 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-The final CI run (`.ci/run` in a clean clone with an empty HOME, 8 cores, commit 9542195) took
-986 s of wall time: 722 s for the spec check of the whole circuit (the 20 balance samples and the
-four corners of every other bench), 240 s for the two planted circuit faults (the driver fault at
-the two slow corners, the code-leg fault at the four corners), and about 25 s for the unit tests,
-the layout and the drawn core's own sign-off. Its last lines are SIGNOFF PASS for mixer_core and
-SIGNOFF OPEN for upmix, with only the rows of `signoff/pending` open. The earlier run of commit
-24e4e28 took 1116 s while other jobs shared the machine.
+The CI run of commit e2f3507 (`.ci/run` in a clean clone with an empty HOME, 8 cores) spent
+895 s on the spec check of the whole circuit (the 20 balance samples and the four corners of
+every other bench, the startup bench now a 150 ns run of the whole circuit and the ripple bench
+350 ns), 292 s on the two planted circuit faults, and about 25 s on the unit tests, the layout
+and the drawn core's own sign-off. It ended SIGNOFF PASS for mixer_core and SIGNOFF FAIL for
+upmix on the carrier row, which was then listed in `signoff/pending`; a second clean-clone run
+with that row listed is named below. The run of commit 9542195 took 986 s in all.
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
