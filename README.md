@@ -201,8 +201,10 @@ The CI run of commit e2f3507 (`.ci/run` in a clean clone with an empty HOME, 8 c
 every other bench, the startup bench now a 150 ns run of the whole circuit and the ripple bench
 350 ns), 292 s on the two planted circuit faults, and about 25 s on the unit tests, the layout
 and the drawn core's own sign-off. It ended SIGNOFF PASS for mixer_core and SIGNOFF FAIL for
-upmix on the carrier row, which was then listed in `signoff/pending`; a second clean-clone run
-with that row listed is named below. The run of commit 9542195 took 986 s in all.
+upmix on the carrier row, which was then listed in `signoff/pending`. The second clean-clone
+run, of commit 0df3892 with that row listed, gave the same figures, SIGNOFF PASS for mixer_core
+and SIGNOFF OPEN for upmix with only the rows of `signoff/pending` open, and took 1393 s of wall
+time (1028 s spec check, 320 s faults). The run of commit 9542195 took 986 s in all.
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
