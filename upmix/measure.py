@@ -233,13 +233,10 @@ def ripple(folder):
     start, stop = RIPPLE_START, RIPPLE_STOP
     time, columns = tones.read_wave(folder / "ripple.txt", start, stop,
                                     names=("out_diff", "v(xdut.xcore.ga_n)", "v(vdd)"))
-    out = columns["out_diff"]
-    show("spur_dbc", tones.spur_dbc(time, out, start, stop))
-
-    sideband = abs(tones.tone(time, out, tones.UPPER_SIDEBAND, start, stop))
-    for name, sign in (("spur_upper_dbc", 1), ("spur_lower_dbc", -1)):
-        spur = abs(tones.tone(time, out, tones.UPPER_SIDEBAND + sign * tones.RIPPLE_FREQUENCY, start, stop))
-        show(name, db(spur / sideband))
+    upper, lower = tones.spurs_dbc(time, columns["out_diff"], start, stop)
+    show("spur_dbc", max(upper, lower))
+    show("spur_upper_dbc", upper)
+    show("spur_lower_dbc", lower)
 
     ripple = abs(tones.tone(time, columns["v(vdd)"], tones.RIPPLE_FREQUENCY, start, stop))
     if ripple < RIPPLE_FLOOR:

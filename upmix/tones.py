@@ -156,10 +156,14 @@ def carrier_dbc(time, output, cg3, start, stop, baseband_peak=BASEBAND_PEAK):
     return db(abs(tone(time, output, CARRIER, start, stop)) / (cg3 * baseband_peak))
 
 
-def spur_dbc(time, output, start, stop, offset=RIPPLE_FREQUENCY):
-    """Larger of the two spurs at the sideband +/- offset, in dB against the sideband."""
+def spurs_dbc(time, output, start, stop, offset=RIPPLE_FREQUENCY):
+    """The spurs at the sideband + offset and - offset, each in dB against the sideband."""
     sideband = abs(tone(time, output, UPPER_SIDEBAND, start, stop))
     if sideband == 0:
         raise ToneError("the output has no sideband to compare the spurs with")
-    spurs = [abs(tone(time, output, UPPER_SIDEBAND + sign * offset, start, stop)) for sign in (1, -1)]
-    return db(max(spurs) / sideband)
+    return tuple(db(abs(tone(time, output, UPPER_SIDEBAND + sign * offset, start, stop)) / sideband) for sign in (1, -1))
+
+
+def spur_dbc(time, output, start, stop, offset=RIPPLE_FREQUENCY):
+    """Larger of the two spurs at the sideband +/- offset, in dB against the sideband."""
+    return max(spurs_dbc(time, output, start, stop, offset))
