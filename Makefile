@@ -2,12 +2,18 @@
 
 KIT = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
-CELLS = lo_input angle_gen driver mixer_core
+CELLS = lo_input angle_gen driver mixer_core powerup_bypass
 NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
-PYTHON ?= python3
 
-.PHONY: all setup netlists layout picture plots records core_sweep test check sideband signoff clean
+# Python runs from a virtual environment in the checkout, because a system Python refuses pip
+# installs (PEP 668). Its bin/ goes first on PATH, so the posts and command benches that signoff
+# starts as plain python3 find the same interpreter.
+VENV = .venv
+PYTHON = $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup netlists layout picture plots records core_sweep test check sideband signoff clean distclean
 .DELETE_ON_ERROR:
 
 all: netlists
@@ -63,8 +69,9 @@ core_sweep_%: netlists layout
 
 # tools the project needs: the machine's ngspice, xschem and signoff, and the Python packages
 setup:
-	@for tool in ngspice xschem magic netgen signoff; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
+	@for tool in ngspice xschem magic netgen signoff python3; do command -v $$tool >/dev/null || { echo "$$tool is not installed"; exit 1; }; done
 	@test -d "$(PDK_ROOT)/$(KIT)" || { echo "the $(KIT) PDK is not under PDK_ROOT"; exit 1; }
+	test -x $(PYTHON) || python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 test: netlists
@@ -86,3 +93,6 @@ signoff: netlists layout
 
 clean:
 	rm -rf build
+
+distclean: clean
+	rm -rf $(VENV)

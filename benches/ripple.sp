@@ -26,9 +26,9 @@ xpa out_p out_n pa_input
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(xdut.xcore.ga_n) v(vdd)
+save v(out_p) v(out_n) v(xdut.xcore.ga_n) v(vdd) v(xdut.xbypass.pu_gate)
 tran 2p 350n 0 4p
 let out_diff = v(out_p) - v(out_n)
-wrdata ripple.txt out_diff v(xdut.xcore.ga_n) v(vdd)
+wrdata ripple.txt out_diff v(xdut.xcore.ga_n) v(vdd) v(xdut.xbypass.pu_gate)
 .endc
 .end

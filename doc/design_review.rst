@@ -412,3 +412,117 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        0.00425 of a period.
      - Runs now: the codes bench, with short tests of the floor in both orders. The residue per
        corner is in the core sweep record.
+
+Review of the first loop cut
+----------------------------
+
+The circuit with the first power-up bypass was read with its clean-clone CI run, the note "The
+first conduction loop did not settle", and runs outside CI (``make setup`` under the machine's
+system Python, and the startup deck with slower ramps). A second reading, with short kit runs
+and a behavioural model of the loop built on the first cut's table of conduction against
+current, added G1 to G4. F1 to F5 and G1 to G4 belong to the conduction loop, which is not in
+the circuit yet, so they stay open with it in ``signoff/pending`` (row conduction_loop). F6 and
+F7 are closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - The sense signal is too small. One finger at 10 mV gives code 0 about 100 nA, which
+       moves a 0.8 pF sense node by 0.12 mV/ns, so the first cut waited tens of nanoseconds
+       for its own error after an overshoot into a dead code.
+     - serious
+     - Three or four core fingers per gate at a 19 to 30 mV drop, at least 0.5 µA at code 0
+       at every corner, adding at most a quarter to the switch gate's capacitance. The
+       integrating capacitor is not the sense node.
+     - Not built yet. The lock bench is to print the sense current at code 0 per corner.
+   * - F2
+     - The sense drain read the conduction 1.7 times high. The gate's edges couple charge onto
+       a drain on 0.8 pF, which sat about 3 mV off during each pulse, so code 7 locked at
+       0.060 instead of 0.10.
+     - serious
+     - Sensed against bench conduction within ±10 % at each code over the corners, with the
+       targets read on the sensed figure. G1 gives the way to hold the drain.
+     - Not built yet. The codes bench is to print sensed and bench conduction per code.
+   * - F3
+     - The error current scales 20 to 1 from code 7 to code 0 and the plant's slope 4 to 1,
+       so a fixed integrator relaxes at code 0 or slews at code 7.
+     - serious
+     - The code's decoder scales the error into the integrator, so the crossover spreads at
+       most 2 to 1 over codes and corners.
+     - Not built yet. The lock bench is to give step responses at codes 0, 3 and 7.
+   * - F4
+     - A ±20 % trim cannot reach code 0, which needs 42 µA (ss_cold) to 102 µA (ff_cold) of
+       starving current with the first cut's lines.
+     - serious
+     - A per-code preset with a trim of ×0.8 to ×3, the trim device conducting over all of it.
+     - Not built yet. The lock bench is to print the trim position per code and corner.
+   * - F5
+     - At the operating point the LO is at rest, the sense carries nothing and the integrator
+       rails. The first cut was still 0.2 V short after 200 ns.
+     - serious
+     - The integrator clamped inside its trim range at rest, code 7 locked within 1 % by
+       45 ns from the operating point and every code within 80 ns after a code change.
+     - Not built yet. The lock bench and the startup bench's lock time wait for the loop.
+   * - F6
+     - ``make setup`` stopped on a machine whose python3 is the system's own, because pip
+       refuses to install into an externally managed environment (PEP 668).
+     - moderate
+     - ``make setup`` makes a virtual environment in the checkout (``.venv``) and installs
+       ``requirements.txt`` there. The Makefile puts its ``bin`` first on the PATH that it
+       hands to signoff, so the posts and the codes command bench run from it too. The
+       klayout step still uses ``$PYTHON_EXE``.
+     - Runs now: ``.ci/run`` in a clean clone with an empty HOME, with the system directories
+       alone on PATH and with the machine's usual PATH (README, "Run cost").
+   * - F7
+     - The power-up bypass fired only on a fast ramp. Its trigger was a capacitor from the vdd
+       pin, so a 100 ns ramp lifted pu_sense to about 0.2 V, vdd_f ended the ramp 0.21 to
+       0.25 V low, and the LO took 50.2 ns at ss_cold.
+     - serious
+     - The bypass follows the drop across the filter resistor (leaf ``powerup_bypass``). A
+       comparator with hysteresis turns it on above 8 % of vdd and off below about 5 %, both
+       above the 31 to 40 mV that the chain's current puts across the filter. The startup
+       bench runs a 10 ns and a 100 ns ramp, and the row reads the worse (note "The power-up
+       bypass fired only on a fast ramp").
+     - Runs now: the startup bench at every corner, both ramps; the ripple bench prints
+       ``bypass_gate_mv``. Run once outside CI: a 1 µs ramp and a drop to 0.6 V at tt and
+       ss_cold (note "Start-up through the vdd_f filter").
+   * - G1
+     - A held drain cannot be both accurate and fast at code 0. A runt on four fingers couples
+       7 to 9 fC into the drain per pulse against about 0.7 fC of code-0 signal, so holding the
+       drain within 5 % needs about 8 pF and codes 0 and 1 settle in 75 to 180 ns.
+     - serious
+     - A twin finger on the same gate sourcing the drop the other way, the loop integrating
+       the difference, so the coupled charge cancels to first order and each sense node stays
+       under about 0.5 pF.
+     - Not built yet. The lock bench is to print the drain excursion and time to 1 % at
+       ss_hot, code 0.
+   * - G2
+     - The phase budget left out the starving-bias node (τ = 0.6 to 1.7 ns), which caps the
+       crossover at 29 to 38 MHz and leaves code 0 settling 49 to 69 ns after a step from
+       code 7 at the slow corners.
+     - serious
+     - Every node from the integrator to the delay stages in the phase budget, and a trim
+       path with τ ≤ 0.25 ns. The loop's power budget rises to 0.6 mW for it.
+     - Not built yet. The lock bench is to give step responses at ss_hot and ff_cold, and the
+       ripple bench to run with the loop closed.
+   * - G3
+     - A preset at the geometric centre of code 0's range is a dead line at the slow corners,
+       so a step to code 0 starts with the error stuck at the target and the loop slews.
+     - moderate
+     - Each code's preset on the conducting side at every corner (code 0 near 40 µA), the trim
+       reaching up to ×3.
+     - Not built yet. The codes bench is to step 7 to 0 and 0 to 7 at ss_cold and ff_cold.
+   * - G4
+     - vcm_s sags 4 to 8 mV during the code-7 sense pulses, so code 7 reads 8 % (ss) to 17 %
+       (ff_cold) low.
+     - moderate
+     - At least 20 pF of MIM on vcm_s, unless the twins of G1 hold it within 1 mV.
+     - Not built yet. The codes bench is to compare sensed and bench conduction at code 7,
+       ff_cold against ss_cold.

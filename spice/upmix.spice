@@ -40,19 +40,9 @@ xcd31 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 xcd32 vss vdd_f vss vss sg13_lv_nmos w=200u l=15u ng=20
 
 * power-up bypass across xrfilt
-* On a fast supply ramp xpucap lifts pu_sense with vdd, so the inverter holds pu_gate low and the
-* bypass charges vdd_f. pu_sense then falls back through xpures and releases the bypass 8 to 19 ns
-* after the ramp, close to the moment vdd_f reaches its loaded level. In operation pu_sense sits at
-* vss and pu_gate at vdd, so the bypass is off and the filter alone sets the ripple.
-* 2.6 ohm on at 1.2 V, so vdd_f follows the ramp within a few ns
-xbypass vdd_f pu_gate vdd vdd sg13_lv_pmos w=800u l=0.13u ng=80
-* 2.4 pF and 7.8 kohm, 19 ns; 12u or 20u of rppd released too early or too late at the corners
-xpucap vdd pu_sense cap_cmim w=40u l=40u
-xpures pu_sense vss vss rppd w=0.5u l=15u b=0
-* holds the 1.2 pF bypass gate low against its coupling to vdd
-xpun pu_gate pu_sense vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* turns the bypass off within about 2 ns
-xpup pu_gate pu_sense vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+* It follows the drop across the filter, not a timer: on above 8 % of vdd, off below about 5 %,
+* so every ramp from 10 ns to 1 us ends with vdd_f near its loaded level.
+xbypass vdd vdd_f vss powerup_bypass
 
 * blocks
 xlo lo_in lo vdd_f vss lo_input

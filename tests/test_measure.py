@@ -143,7 +143,8 @@ def test_codes_without_span_when_a_code_is_dead(tmp_path, capsys):
 
 def write_ripple_run(folder, ripple, stop=350e-9):
     """A ripple run with spurs at -40 and -50.5 dBc and pulse starts moving 1 ps peak at 35 MHz, the first
-    150 ns spoilt by a strong tone in the upper spur bin."""
+    150 ns spoilt by a strong tone in the upper spur bin, and the bypass gate 3 mV under the pin from 150 ns on
+    (on before 140 ns)."""
     time = np.arange(0, stop + 1e-15, 4e-12)
     usb = 2.41e9
     out = (0.1 * np.cos(2 * np.pi * usb * time) + 1e-3 * np.cos(2 * np.pi * (usb + 35e6) * time)
@@ -151,8 +152,10 @@ def write_ripple_run(folder, ripple, stop=350e-9):
     out += np.where(time < 140e-9, 0.05 * np.cos(2 * np.pi * (usb + 35e6) * time), 0.0)
     gate = gate_wave(time - 1e-12 * np.sin(2 * np.pi * 35e6 * time), 0.1e-9, 150e-12)
     vdd = 1.2 + ripple * np.sin(2 * np.pi * 35e6 * time)
-    rows = np.column_stack([time, out, gate, vdd])
-    np.savetxt(folder / "ripple.txt", rows, header="time out_diff v(xdut.xcore.ga_n) v(vdd)", comments="")
+    bypass_gate = np.where(time < 140e-9, 0.0, vdd - 3e-3)
+    rows = np.column_stack([time, out, gate, vdd, bypass_gate])
+    np.savetxt(folder / "ripple.txt", rows, header="time out_diff v(xdut.xcore.ga_n) v(vdd) v(xdut.xbypass.pu_gate)",
+               comments="")
 
 
 def test_ripple_spurs_and_path_from_the_settled_window(tmp_path, capsys):
@@ -163,6 +166,7 @@ def test_ripple_spurs_and_path_from_the_settled_window(tmp_path, capsys):
     assert float(figures["spur_upper_dbc"]) == pytest.approx(-40.0, abs=0.05)
     assert float(figures["spur_lower_dbc"]) == pytest.approx(20 * np.log10(3e-3), abs=0.05)
     assert float(figures["path_ps_per_mv"]) == pytest.approx(0.1, rel=0.03)
+    assert float(figures["bypass_gate_mv"]) == pytest.approx(3.0, abs=1e-6)
 
 
 def test_ripple_path_scales_with_the_ripple_at_the_pin(tmp_path, capsys):

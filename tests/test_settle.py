@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from upmix.settle import LO_COLUMN, PERIOD, RAMP_END, SUPPLY_COLUMN, SettleError, main, startup
+from upmix.settle import GATE_COLUMN, LO_COLUMN, PERIOD, PIN_COLUMN, RAMP_END, SUPPLY_COLUMN, SettleError, bypass, main, startup
 from upmix.tones import ToneError, read_wave
 
 EDGE = 20e-12
@@ -28,8 +28,16 @@ def square(duties, vdd=1.2, first_rise=RAMP_END + 0.3e-9):
     return time, lo, supply
 
 
-def write_wave(path, time, lo, supply, header=f" time  {LO_COLUMN}  {SUPPLY_COLUMN}"):
-    rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e} " for t, a, b in zip(time, lo, supply))
+def gate_low_until(time, supply, release):
+    """Bypass gate at 0 V until release, then at the supply."""
+    return np.where(time < release, 0.0, supply)
+
+
+def write_wave(path, time, lo, supply, gate=None,
+               header=f" time  {LO_COLUMN}  {SUPPLY_COLUMN}  {GATE_COLUMN}  {PIN_COLUMN}"):
+    """The pin and vdd_f are the same ramp here, and the gate follows the pin unless given."""
+    gate = supply if gate is None else gate
+    rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e}  {g:.8e}  {b:.8e} " for t, a, b, g in zip(time, lo, supply, gate))
     path.write_text(header + "\n" + rows + "\n")
     return path
 
@@ -101,28 +109,80 @@ def test_lo_that_stops_toggling_fails():
         startup(time, lo, supply)
 
 
-def test_file_round_trip_and_printout(tmp_path, capsys):
-    path = write_wave(tmp_path / "startup.txt", *square([0.5] * 30))
-    time, columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
-    assert len(time) == len(columns[LO_COLUMN]) == len(columns[SUPPLY_COLUMN])
+def test_bypass_on_time_and_release():
+    time, _, supply = square([0.5] * 30)
+    on_time, release = bypass(time, gate_low_until(time, supply, 14e-9), supply, RAMP_END)
 
-    main([str(path)])
+    # the gate is held at 0 V from the start, but it counts as on only once the pin passes a quarter of the supply
+    assert on_time == pytest.approx(14e-9 - RAMP_END / 4, abs=2 * STEP)
+    assert release == pytest.approx(4e-9, abs=2 * STEP)
+
+
+def test_a_bypass_that_never_fired_reads_zero():
+    time, _, supply = square([0.5] * 30)
+    assert bypass(time, supply, supply, RAMP_END) == (0.0, None)
+
+
+def test_a_bypass_still_on_at_the_end_fails():
+    time, _, supply = square([0.5] * 30)
+    with pytest.raises(SettleError, match="still on"):
+        bypass(time, np.zeros_like(supply), supply, RAMP_END)
+
+
+def test_one_file_round_trip_and_printout(tmp_path, capsys):
+    time, lo, supply = square([0.5] * 30)
+    path = write_wave(tmp_path / "startup.txt", time, lo, supply, gate_low_until(time, supply, 12e-9))
+    columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN, GATE_COLUMN, PIN_COLUMN))[1]
+    assert all(len(column) == len(time) for column in columns.values())
+
+    main(["--file", str(path), "--ramp-end-ns", "10"])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["startup_ns"]) == pytest.approx(0.3, abs=1e-3)
     assert float(lines["settled_duty_pct"]) == pytest.approx(50.0, abs=0.01)
+    assert float(lines["bypass_on_ns"]) == pytest.approx(12.0 - 2.5, abs=0.01)
+    assert float(lines["bypass_release_ns"]) == pytest.approx(2.0, abs=0.01)
+
+
+def test_the_bench_folder_prints_the_worse_ramp(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr("upmix.settle.RAMPS", {"10": RAMP_END, "100": RAMP_END})
+    time, lo, supply = square([0.5] * 60)
+    write_wave(tmp_path / "startup_10.txt", time, lo, supply)
+    late = [0.45] * 20 + [0.501] * 40
+    write_wave(tmp_path / "startup_100.txt", *square(late))
+
+    main([str(tmp_path)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["startup_10_ns"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(lines["startup_100_ns"]) == pytest.approx(0.3 + 20 * PERIOD * 1e9, abs=1e-3)
+    assert float(lines["startup_ns"]) == float(lines["startup_100_ns"])
+    assert float(lines["settled_duty_pct"]) == pytest.approx(50.1, abs=0.01)
+    assert float(lines["bypass_on_10_ns"]) == 0.0
+    assert "bypass_release_10_ns" not in lines
+
+
+def test_the_bench_folder_needs_both_runs(tmp_path):
+    write_wave(tmp_path / "startup_10.txt", *square([0.5] * 30))
+    with pytest.raises(SystemExit, match="startup_100.txt.*cannot read"):
+        main([str(tmp_path)])
+
+
+def test_file_and_ramp_end_go_together(tmp_path):
+    with pytest.raises(SystemExit):
+        main(["--file", str(tmp_path / "startup.txt")])
 
 
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ToneError, match="cannot read"):
         read_wave(tmp_path / "startup.txt")
     with pytest.raises(SystemExit, match="settle: .*cannot read"):
-        main([str(tmp_path / "startup.txt")])
+        main(["--file", str(tmp_path / "startup.txt"), "--ramp-end-ns", "10"])
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     (" 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "does not begin with 'time'"),
     (" time v(xdut.lo)\n 0.0 0.0\n 1e-12 0.1\n", "no column v\\(xdut.vdd_f\\)"),
+    (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "no column v\\(xdut.xbypass.pu_gate\\), v\\(vdd\\)"),
     (" time v(lo) v(vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1 0.1\n", "no column v\\(xdut.lo\\), v\\(xdut.vdd_f\\)"),
     (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 garbage 0.1\n", "not numeric"),
     (" time v(xdut.lo) v(xdut.vdd_f)\n 0.0 0.0 0.0\n 1e-12 0.1\n", "line 3"),
@@ -134,6 +194,6 @@ def test_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "startup.txt"
     path.write_text(text)
     with pytest.raises(ToneError, match=message):
-        read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN))
+        read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN, GATE_COLUMN, PIN_COLUMN))
     with pytest.raises(SystemExit, match=message):
-        main([str(path)])
+        main(["--file", str(path), "--ramp-end-ns", "10"])

@@ -232,11 +232,15 @@ def angle_gen_widths(folder):
 def ripple(folder):
     start, stop = RIPPLE_START, RIPPLE_STOP
     time, columns = tones.read_wave(folder / "ripple.txt", start, stop,
-                                    names=("out_diff", "v(xdut.xcore.ga_n)", "v(vdd)"))
+                                    names=("out_diff", "v(xdut.xcore.ga_n)", "v(vdd)", "v(xdut.xbypass.pu_gate)"))
     upper, lower = tones.spurs_dbc(time, columns["out_diff"], start, stop)
     show("spur_dbc", max(upper, lower))
     show("spur_upper_dbc", upper)
     show("spur_lower_dbc", lower)
+
+    # the power-up bypass must stay off, its gate at the vdd pin, all through the window
+    inside = (time >= start) & (time <= stop)
+    show("bypass_gate_mv", np.max(columns["v(vdd)"][inside] - columns["v(xdut.xbypass.pu_gate)"][inside]) * 1e3)
 
     ripple = abs(tones.tone(time, columns["v(vdd)"], tones.RIPPLE_FREQUENCY, start, stop))
     if ripple < RIPPLE_FLOOR:

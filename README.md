@@ -18,8 +18,9 @@ the tank is not shorted.
 ## Block diagram
 
 ```
-            vdd ──[rppd 17.4 Ω]──┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
-                                 │
+            vdd ─┬─[rppd 17.4 Ω]───┬── vdd_f (MOS decoupling 1.2 nF) ── supply of every block
+                 └─[powerup_bypass]┘   (800 µm PMOS, on while the drop exceeds 8 % of vdd, off below 5 %)
+                                   │
  lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n ─► PA input
  (800 MHz  (Cc, self-biased  (splitter, two leads,         (four identical      (two NAND2 narrowers,   (8 nH, 250 fF + trim,
   sine)     inverter, 2nd     two starved lines,            chains of two        4 PMOS switches,        969 Ω, Q = 8)
@@ -40,7 +41,8 @@ the A/B offset.
 | angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, and a last stage starved near threshold from vbx), the 3-bit diode bank that sets the starving current |
 | driver | xschem/driver.sch | four identical chains of two inverters, 4u/2u then 16u/8u |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order; drawn and extracted |
-| upmix | spice/upmix.spice | top level, vdd_f filter with a power-up bypass, estimated loads of the routing that is not drawn |
+| powerup_bypass | xschem/powerup_bypass.sch | 800 µm PMOS across the filter resistor, switched by a comparator with hysteresis on the drop from vdd to vdd_f (two rppd dividers, NMOS pair, two inverters) |
+| upmix | spice/upmix.spice | top level, vdd_f filter and its bypass, estimated loads of the routing that is not drawn |
 
 ## Ports
 
@@ -142,9 +144,8 @@ never turn on give (ss_hot), and it is met at 0.00016 to 0.00040 of a period.
 
 ## Running it
 
-The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, GNU make, Python 3 with
-the packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
-machine. `signoff` runs every bench at every corner and holds each figure to the
+The project needs the IHP SG13G2 PDK under `PDK_ROOT`, ngspice, xschem, Magic, netgen, GNU make,
+Python 3 with its venv module, and `signoff`, the sign-off command installed on the machine. `signoff` runs every bench at every corner and holds each figure to the
 specification's limits. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending`.
 
@@ -155,9 +156,18 @@ make setup sideband     # the main job: the sideband bench at tt, with gain, pow
 make setup check        # the tests: netlists, pytest, then signoff run on signoff/upmix.toml
 ```
 
-`make check` is what CI runs (`.ci/run`). It prints the open items of `signoff/pending` before
-the sign-off. While working, one bench at one corner is run with
-`signoff sim signoff/upmix.toml BENCH --corner tt`.
+`make setup` checks that the tools and the PDK are there and creates a Python virtual
+environment, `.venv` in the checkout, with the packages of `requirements.txt` (numpy, scipy,
+matplotlib, pytest). It installs nothing outside the checkout, so it works on a system Python
+that refuses pip installs. Every Python step runs from `.venv`: the Makefile puts `.venv/bin`
+first on the PATH that it hands to `signoff`, so the posts and the codes command bench, which
+signoff starts as `python3`, use it too. The layout picture uses `$PYTHON_EXE` (a Python with
+the klayout module) where it is set. `make distclean` removes `.venv` with `build`.
+
+`make check` is what CI runs (`.ci/run`, which first installs make and python3-venv with apt if
+they are missing). It prints the open items of `signoff/pending` before the sign-off. While
+working, one bench at one corner is run with `signoff sim signoff/upmix.toml BENCH --corner tt`,
+with `.venv/bin` first on PATH (`. .venv/bin/activate`).
 
 ## Benches
 
@@ -166,8 +176,8 @@ the sign-off. While working, one bench at one corner is run with
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
 | codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 to 7 in one run; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
-| ripple | sideband run with 10 mV at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins (reported) |
-| startup | whole circuit, vdd pin ramped from 0 in 10 ns, LO from t = 0, baseband at vcm, code 7, 150 ns | startup_ns, settled LO duty |
+| ripple | sideband run with 10 mV at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins and bypass_gate_mv, the largest drop of the bypass gate below the vdd pin (reported) |
+| startup | whole circuit, vdd pin ramped from 0 in 10 ns (run to 150 ns) and then in 100 ns (run to 240 ns), through the filter, LO from t = 0, baseband at vcm, code 7 | startup_ns (the worse ramp), startup and settled LO duty per ramp, the bypass's on time and release |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
 | standby | whole circuit with the LO stopped, code 7, 300 ns transient | standby_ua (no row; run with `signoff sim`) |
 | angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | overlap widths, A/B offset and code settling per code (no row; run with `signoff sim`) |

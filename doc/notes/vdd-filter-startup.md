@@ -27,25 +27,18 @@ reached only when vdd_f is within about 25 mV of its final value:
 
 The earlier tolerance of 1 % hid most of this tail (about 45 ns at tt).
 
-## Fix
+## First fix
 
-A PMOS bypass (800 um, 2.6 ohm on) is placed across the filter resistor and is on only during
-power-up. Its gate is driven by an inverter on vdd whose input, pu_sense, is lifted by a 2.4 pF
-cap_cmim from vdd and pulled back to vss by a 7.8 kohm rppd. On a fast ramp pu_sense follows vdd
-and the bypass charges vdd_f close to vdd. pu_sense falls back through the inverter's threshold
-8 to 19 ns after the ramp (ff_cold to ss_cold). vdd_f peaks 4 to 12 mV above its loaded level
-and then falls to it through the filter. In operation pu_sense is at vss and the bypass gate at
-vdd, so the filter is unchanged for ripple. The circuit is in the "vdd_f supply filter" section
-of spice/upmix.spice.
+A PMOS bypass (800 um, 2.6 ohm on) was placed across the filter resistor, on only during
+power-up. Its gate was driven by an inverter on vdd whose input, pu_sense, was lifted by a
+2.4 pF cap_cmim from vdd and pulled back to vss by a 7.8 kohm rppd. On a fast ramp pu_sense
+followed vdd and the bypass charged vdd_f close to vdd, and pu_sense fell back through the
+inverter's threshold 8 to 19 ns after the ramp (ff_cold to ss_cold). The release time was chosen
+in a scratch deck of the filter alone, with a resistor standing in for the chain's current
+(12 um of rppd released too early, 20 um too late, 15 um put vdd_f within 20 mV by 16 to 22 ns).
 
-The release time was chosen in a scratch deck of the filter alone, with a resistor standing in
-for the chain's current. A 12 um rppd released the bypass before vdd_f was charged, and vdd_f
-stayed more than 20 mV below its final value until 34 to 36 ns at tt, ss_cold and ff_cold. A
-20 um one held vdd_f at vdd too long (32 ns at tt). 15 um puts vdd_f within 20 mV by 16 to 22 ns
-at the same three corners.
-
-With the bypass, `signoff sim signoff/upmix.toml startup` on commit 95dbaa1 (schematic leaves,
-extracted mixer_core, 150 ns transient) reads:
+With that bypass, `signoff sim signoff/upmix.toml startup` on commit 95dbaa1 (schematic leaves,
+extracted mixer_core, 150 ns transient) read:
 
 | corner | startup_ns | settled duty (%) | vdd_f peak, final (V) |
 |---|---|---|---|
@@ -54,15 +47,42 @@ extracted mixer_core, 150 ns transient) reads:
 | ss_cold | 25.2 | 50.17 | 1.061, 1.049 |
 | ff_cold | 13.8 | 49.79 | 1.288, 1.280 |
 
+A 100 ns ramp did not fire it, and the LO then took 50.2 ns at ss_cold. The bypass now follows
+the drop across the filter resistor with hysteresis (leaf powerup_bypass). The note "The
+power-up bypass fired only on a fast ramp" gives the failure, the design and its figures for the
+10 ns and 100 ns ramps that the startup bench runs.
+
+## Slow ramps and supply drops
+
+Two cases were run once outside CI with the whole top level (schematic leaves, extracted
+mixer_core), from scratch copies of benches/startup.sp under `signoff sim` on the change that
+added powerup_bypass, and measured with `python3 -m upmix.settle --file ... --ramp-end-ns ...`:
+
+- a 1 us ramp of the vdd pin, run to 1140 ns;
+- a 10 ns ramp, then at 200 ns a drop of the vdd pin (and of the code driver's supply) to 0.6 V
+  in 10 ns, 30 ns there, and back to vdd in 10 ns, run to 390 ns and measured from the return at
+  250 ns.
+
+| case | corner | LO settled after the ramp or the return | settled duty (%) | bypass | vdd_f at the ramp's end or the return, final (V) |
+|---|---|---|---|---|---|
+| 1 us ramp | tt | at the ramp's end | 49.89 | on for 192 ns early in the ramp, off 471 ns before its end | 1.140, 1.165 |
+| 1 us ramp | ss_cold | 1.4 ns | 50.17 | never on | 1.025, 1.048 |
+| drop to 0.6 V | tt | 15.1 ns | 49.89 | on from 246.7 to 259.0 ns | 0.951, 1.165 |
+| drop to 0.6 V | ss_cold | 17.7 ns | 50.17 | on from 248.1 to 263.3 ns | 0.824, 1.048 |
+
+On the 1 us ramp the filter alone keeps vdd_f within about 25 mV of its loaded level, which is
+inside the LO's duty band, so the bypass is not needed there. During the drop vdd_f falls to
+0.69 V at both corners, the comparator turns the bypass on as the pin comes back, and vdd_f
+peaks 20 to 21 mV above its final level after the release.
+
 ## Limits of the fix
 
-- The bypass takes up to about 160 mA at tt and 240 mA at ff_cold from the vdd pin during the
-  10 ns ramp (filter-only scratch deck), against 69 mA through the rppd alone. The supply and its
-  bond wire must deliver that, or the ramp will be slower.
-- A slow ramp does not lift pu_sense past the inverter's threshold. A 100 ns ramp lifts it to
-  about 0.2 V only, so the filter alone charges vdd_f, which ends the ramp about 0.25 V below its
-  loaded level (filter-only scratch deck), and the LO could again take more than 50 ns. The whole
-  circuit has been simulated with the 10 ns ramp only.
-- When vdd falls, xpucap pushes pu_sense below vss, and it recovers through the rppd with the
-  same 19 ns. A supply that drops and returns within about 50 ns gets less of the bypass. This
-  case has not been simulated.
+- The bypass takes up to about 160 mA at tt and 230 mA at ff_cold from the vdd pin during a
+  10 ns ramp (filter-only scratch deck), against 69 mA through the rppd alone, and 20 to 66 mA
+  during a 100 ns ramp. The supply and its bond wire must deliver that, or the ramp will be
+  slower.
+- While vdd is below vdd_f, as in a supply drop, the bypass conducts backwards from vdd_f into
+  vdd, so vdd_f follows the pin down faster than through the filter alone. It recharges as soon
+  as the pin returns.
+- Between about 200 and 400 ns of ramp the bypass turns on and off a few times during the ramp.
+  That lasts only while the ramp does.
