@@ -13,16 +13,18 @@ Every figure below names its source and its run. "Transistors" means the whole c
 lo_input, angle_gen and the driver simulated from their schematics and mixer_core from its
 extracted layout (capacitance only). "Model" means the Fourier model of ``upmix/model.py``, fed
 at each corner by the codes bench. The CI run is ``.ci/run`` in a clean clone with an empty
-HOME on 23 December 2026 (``signoff run signoff/upmix.toml``, commit e2f3507); its corners are those of the specification,
-and its mismatch rows take 20 fixed-seed samples at tt.
+HOME and the system directories alone on PATH, on 23 December 2026 (``signoff run
+signoff/upmix.toml``, commit f388c4f); its corners are those of the specification, and its
+mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
 -------------
 
 ::
 
-              vdd ──[rppd 17.4 Ω]──┬── vdd_f (1.2 nF MOS decoupling), supply of every block
-                                   │
+              vdd ─┬─[rppd 17.4 Ω]───┬── vdd_f (1.2 nF MOS decoupling), supply of every block
+                   └─[powerup_bypass]┘   (on while the drop exceeds 8 % of vdd, off below 5 %)
+                                     │
    lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n
             (coupling C,   (splitter, leads,                       (four chains    (two NAND2 narrowers,
              self-biased    two starved delay                       of two          four PMOS switches,
@@ -135,14 +137,14 @@ mismatch.
      - transistors, CI run
    * - power, vdd and baseband pins, code 7 (sideband)
      - at most 5 mW at tt
-     - 1.81 mW
-     - 2.51 mW
-     - 3.41 mW
+     - 1.85 mW
+     - 2.58 mW
+     - 3.50 mW
      - transistors, CI run
    * - cg3 span, code 7 over code 0 (codes)
      - at least 12 dB
-     - **2.15 dB**
-     - **6.74 dB**
+     - **2.14 dB**
+     - **6.73 dB**
      - **11.12 dB**
      - transistors, CI run; open
    * - smallest cg3 step between codes (codes)
@@ -165,21 +167,21 @@ mismatch.
      - model and transistors, CI run
    * - carrier at 3fLO, baseband at vcm (balance)
      - at most -30 dBc
-     - -58.0 dBc
-     - -40.2 dBc
-     - **-29.6 dBc**
-     - transistors, CI run, 20 samples; missed on sample 10
+     - -60.7 dBc
+     - -42.7 dBc
+     - -34.6 dBc
+     - transistors, CI run, 20 samples
    * - carrier stretch goal (balance)
      - at most -40 dBc
      -
      -
-     - **-29.6 dBc**
+     - **-34.6 dBc**
      - transistors, CI run; missed
    * - 2fLO over 3fLO, 200 mV DC input (balance)
      - at most -35 dB
-     - -65.9 dB
-     - -50.5 dB
-     - -40.9 dB
+     - -56.3 dB
+     - -46.0 dB
+     - -39.1 dB
      - transistors, CI run, 20 samples
    * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
@@ -187,11 +189,12 @@ mismatch.
      - -38.6 dBc
      - -31.2 dBc
      - transistors, CI run
-   * - start-up from a 10 ns ramp on the vdd pin, through the filter (startup)
+   * - start-up from a 10 ns and a 100 ns ramp on the vdd pin, through the filter, the worse
+       ramp (startup)
      - at most 50 ns
-     - 13.8 ns
-     - 18.8 ns
-     - 25.2 ns
+     - 15.1 ns
+     - 17.6 ns
+     - 23.9 ns
      - transistors, CI run
    * - lo_input loop phase margin (loop)
      - at least 60°
@@ -208,11 +211,11 @@ mismatch.
 
 The cg3 span misses its row at every corner and stays listed in ``signoff/pending``, for the
 reasons in the note "Code 0 does not track the switch turn-on over temperature". The carrier
-row is missed on one of its 20 samples (-29.6 dBc, the next worst -34.8 dBc) and is listed there
-too. The power-up bypass of the filter put five devices ahead of the blocks, so every sample drew
-new mismatch, and the row sits on the tail of its distribution. The carrier misses its stretch
-goal, which is reported and not bound; the note "The carrier comes from the core switches" gives
-the reason.
+row is met by all 20 samples (-34.6 dBc worst). The new power-up bypass stands ahead of the
+blocks in the netlist, so every sample drew its mismatch afresh once more; the draw before it
+read -29.6 dBc on one sample, and the row still rests on the tail of its distribution until the
+core switches are resized for it (review row L6). The carrier misses its stretch goal, which is
+reported and not bound; the note "The carrier comes from the core switches" gives the reason.
 
 Per corner
 ----------
@@ -232,20 +235,20 @@ Per corner
      - -9.20 dB
      - -11.51 dB
    * - power, code 7, LO running
-     - 2.51 mW
-     - 1.81 mW
-     - 1.87 mW
-     - 3.41 mW
+     - 2.58 mW
+     - 1.85 mW
+     - 1.91 mW
+     - 3.50 mW
    * - supply current, LO stopped
-     - 652 µA
-     - 312 µA
-     - 219 µA
-     - 1288 µA
+     - 708 µA
+     - 355 µA
+     - 261 µA
+     - 1360 µA
    * - cg3, code 0 and code 7
-     - -16.89, -10.15 dB
+     - -16.88, -10.15 dB
      - -12.63, -10.48 dB
-     - -12.31, -9.31 dB
-     - -22.64, -11.52 dB
+     - -12.30, -9.31 dB
+     - -22.63, -11.52 dB
    * - conduction, code 0 and code 7
      - 0.019, 0.084
      - 0.045, 0.130
@@ -270,7 +273,8 @@ Per corner
 The power and gain come from the sideband bench, the cg3, conduction, model and noise figures
 from the codes bench, all in the CI run. The current with the LO stopped comes from the standby
 bench (``signoff sim signoff/upmix.toml standby``, a 300 ns transient of the whole circuit with
-code 7 and the baseband at vcm), run outside CI on the same circuit. With the LO stopped the
+code 7 and the baseband at vcm), run outside CI on the same commit. The comparator of the
+power-up bypass takes 42 to 73 µA of it. With the LO stopped the
 self-biased input inverters and the chains behind them sit near their trip points and conduct,
 and there is no power-down input, so the supply must be switched off to save that current.
 
@@ -311,7 +315,7 @@ tone they sit at k·fLO ± fBB.
      - 22.9 to 24.8 dB over the corners, code 7
      - transistors, sideband bench, CI run; the model gives 24.7 dB at tt
    * - 2fLO ± fBB (1.59, 1.61 GHz)
-     - 40.9 dB or more for 20 mismatch samples at tt (2fLO of a 200 mV DC input)
+     - 39.1 dB or more for 20 mismatch samples at tt (2fLO of a 200 mV DC input)
      - transistors, balance bench, CI run
    * - 5fLO ± fBB (3.99, 4.01 GHz)
      - 17 to 23 dB over the codes and corners
@@ -341,6 +345,56 @@ both edges moving it reads 0.1 to 0.9 dB below the transistors at 35 MHz, so the
 optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
 for -30 dBc at ss_cold.
 
+Power-up
+--------
+
+.. image:: startup.png
+
+vdd_f and the vdd pin for a 10 ns and a 100 ns ramp of the pin at every corner (startup bench,
+CI run, ``make plots``). The filter resistor alone would leave vdd_f up to 0.25 V behind a
+100 ns ramp and take about 50 ns to close the gap, so an 800 µm PMOS bypasses it at power-up.
+The bypass follows the filter's state: a comparator with hysteresis turns it on when the drop
+from vdd to vdd_f exceeds 85 to 116 mV (about 8 % of vdd) and off when it falls below 51 to
+74 mV (about 5 %), both above the 31 to 40 mV that the chain's current puts across the filter.
+In operation its gate sits at vdd (ripple bench, CI run: at most 0.16 mV below the pin with
+10 mV of ripple). The block draws 42 to 73 µA over the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - LO settled within 0.25 % of its duty, after the ramp's end
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 10 ns ramp (startup bench, CI run)
+     - 17.6 ns
+     - 23.9 ns
+     - 23.9 ns
+     - 13.8 ns
+   * - 100 ns ramp (startup bench, CI run)
+     - 11.3 ns
+     - 10.1 ns
+     - 10.2 ns
+     - 15.1 ns
+   * - 1 µs ramp (outside CI, scratch copy of the deck)
+     - at the ramp's end
+     -
+     - 1.4 ns
+     -
+   * - after a drop of the pin to 0.6 V and back within 50 ns (outside CI)
+     - 15.1 ns
+     -
+     - 17.7 ns
+     -
+
+The supply must deliver the bypass's charging current: up to about 160 mA at tt and 230 mA at
+ff_cold during a 10 ns ramp, and 20 to 66 mA during a 100 ns ramp (filter-only scratch deck),
+against 69 mA through the filter resistor alone. The note "Start-up through the vdd_f filter"
+gives the runs outside CI, and the note "The power-up bypass fired only on a fast ramp" the
+design.
+
 Layout
 ------
 
@@ -356,4 +410,6 @@ Open items
 
 ``signoff/pending`` holds every figure not met: the cg3 span at every corner, and the LO duty
 at the sf and fs crossings (49.06 % and 50.86 % against 50 ± 0.25 %, which moves the A/B offset
-by about 13 ps and leaves lo2 at -36.2 dB at sf).
+by about 13 ps and leaves lo2 at -36.2 dB at sf). It also lists the conduction loop and the
+parts that wait for it, and the ripple path's sensitivity of 0.30 ps/mV at ss_cold against its
+0.19 ps/mV budget.

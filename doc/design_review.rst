@@ -343,10 +343,12 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        accepted 1 %.
      - serious
      - The bench ramps the vdd pin of the whole top level through the filter and measures to
-       0.25 %. A power-up bypass across the filter resistor, released by an RC 8 to 19 ns after
-       the ramp, charges vdd_f (note "Start-up through the vdd_f filter").
-     - Runs now: the startup bench at every corner (13.8 to 25.2 ns in scratch ``signoff sim``
-       runs). The loop's lock time waits for the loop.
+       0.25 %. A power-up bypass across the filter resistor charges vdd_f (note "Start-up
+       through the vdd_f filter"). Its first trigger, an RC from the vdd pin, missed slow ramps
+       and was replaced for F7.
+     - Runs now: the startup bench at every corner, 15.1 to 23.9 ns for the worse of a 10 ns
+       and a 100 ns ramp in the CI run of commit f388c4f. The loop's lock time waits for the
+       loop.
    * - L3
      - The ripple figure carried the settling of vdd_f. Without ripple the spur bins already
        read -47.8 dBc at ss_cold over 50 to 250 ns, so the -30.04 dBc of the row was decided by
@@ -479,7 +481,8 @@ F7 are closed.
        hands to signoff, so the posts and the codes command bench run from it too. The
        klayout step still uses ``$PYTHON_EXE``.
      - Runs now: ``.ci/run`` in a clean clone with an empty HOME, with the system directories
-       alone on PATH and with the machine's usual PATH (README, "Run cost").
+       alone on PATH (commit f388c4f, system Python 3.13) and with the machine's usual PATH
+       (README, "Run cost").
    * - F7
      - The power-up bypass fired only on a fast ramp. Its trigger was a capacitor from the vdd
        pin, so a 100 ns ramp lifted pu_sense to about 0.2 V, vdd_f ended the ramp 0.21 to
@@ -490,9 +493,12 @@ F7 are closed.
        above the 31 to 40 mV that the chain's current puts across the filter. The startup
        bench runs a 10 ns and a 100 ns ramp, and the row reads the worse (note "The power-up
        bypass fired only on a fast ramp").
-     - Runs now: the startup bench at every corner, both ramps; the ripple bench prints
-       ``bypass_gate_mv``. Run once outside CI: a 1 µs ramp and a drop to 0.6 V at tt and
-       ss_cold (note "Start-up through the vdd_f filter").
+     - Runs now: the startup bench at every corner, both ramps (CI run of commit f388c4f:
+       13.8 to 23.9 ns after the 10 ns ramp, 10.1 to 15.1 ns after the 100 ns ramp); the ripple
+       bench prints ``bypass_gate_mv`` (at most 0.16 mV) with the spur and path figures of the
+       first bypass kept. Run once outside CI: a 1 µs ramp and a drop to 0.6 V at tt and
+       ss_cold, settled within 1.4 ns of the ramp's end and 17.7 ns of the return (note
+       "Start-up through the vdd_f filter").
    * - G1
      - A held drain cannot be both accurate and fast at code 0. A runt on four fingers couples
        7 to 9 fC into the drain per pulse against about 0.7 fC of code-0 signal, so holding the

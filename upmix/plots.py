@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import measure, tones
+from . import measure, settle, tones
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -45,12 +45,29 @@ def codes(runs, out):
     figure.savefig(out / "codes.png", dpi=100)
 
 
+def startup(runs, out):
+    figure, panels = plt.subplots(1, 2, figsize=(8, 3.2))
+    for panel, (name, ramp_end) in zip(panels, settle.RAMPS.items()):
+        for corner in CORNERS:
+            time, columns = tones.read_wave(runs / "startup" / corner / f"startup_{name}.txt",
+                                            names=[settle.SUPPLY_COLUMN, settle.PIN_COLUMN])
+            line, = panel.plot(time * 1e9, columns[settle.SUPPLY_COLUMN], label=corner)
+            panel.plot(time * 1e9, columns[settle.PIN_COLUMN], ":", color=line.get_color())
+        panel.set(xlabel="time (ns)", ylabel="V", xlim=(0, ramp_end * 1e9 + 60), ylim=(0, 1.4),
+                  title=f"{name} ns ramp")
+    panels[1].legend(fontsize=8, loc="lower right")
+    figure.suptitle("Start-up: vdd_f (solid) and the vdd pin (dotted), whole circuit", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out / "startup.png", dpi=100)
+
+
 def main(arguments):
     if len(arguments) != 2:
         sys.exit("usage: python3 -m upmix.plots RUN_SPEC_FOLDER OUTPUT_FOLDER")
     runs, out = Path(arguments[0]), Path(arguments[1])
     spectrum(runs, out)
     codes(runs, out)
+    startup(runs, out)
 
 
 if __name__ == "__main__":

@@ -60,35 +60,37 @@ driver, and t, c, tdn and cdn from the driver to the core.
 ## Results
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
-makes (`.ci/run`, 23 December 2026, commit e2f3507, which added the power-up bypass of the
-vdd_f filter and the benches that ramp the vdd pin and measure the ripple from a settled supply).
-Figures of the rows that the change did not touch repeat the run of commit 9542195 to the last
-digit, except the balance rows, whose mismatch samples were drawn afresh (pending row carrier). lo_input, angle_gen and the driver are simulated from their
-schematics (xschem leaves netlisted by `make`, kit models, estimated loads for the routing that
-is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
+makes (`.ci/run` with an empty HOME and the system directories alone on PATH, 23 December 2026,
+commit f388c4f, which made the power-up bypass of the vdd_f filter follow the drop across the
+filter and ran the startup bench at a 10 ns and a 100 ns ramp). The bypass's comparator adds
+42 to 73 µA, which moves the power and the gain figures slightly, and its devices stand ahead of
+the blocks in the netlist, so the balance rows' mismatch samples were drawn afresh.
+powerup_bypass, lo_input, angle_gen and the driver are simulated from their schematics (xschem
+leaves netlisted by `make`, kit models, estimated loads for the routing that is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
 "ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
 tt.
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -10.10 dB | -10.41 dB | -9.20 dB | -11.51 dB |
-| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.51 mW | | | |
-| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | **6.74 dB** | **2.15 dB** | **3.00 dB** | **11.12 dB** |
+| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.58 mW | | | |
+| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | **6.73 dB** | **2.14 dB** | **2.99 dB** | **11.12 dB** |
 | smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 0.38 dB | 0.06 dB | 0.03 dB | 0.53 dB |
 | code-0 and best-code conduction (codes.duty_0, duty_best), ext | best code at most 1/6 at ss | 0.019, 0.084 | 0.045, 0.130 | 0.045, 0.132 | 0.0064, 0.057 |
-| A/B width at code 7 (codes.width_a_ps_7, width_b_ps_7), ext | budget 1 ps apart | 157.7, 158.0 ps | 236.3, 236.5 ps | 239.5, 239.6 ps | 110.0, 110.3 ps |
-| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | **-29.6 dBc** | | | |
-| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -40.9 dB | | | |
-| A/B offset and width difference over 20 samples (balance), ext | | -10.9 to 9.0 ps, -10.6 to 14.6 ps | | | |
+| A/B width at code 7 (codes.width_a_ps_7, width_b_ps_7), ext | budget 1 ps apart | 157.7, 158.0 ps | 236.4, 236.6 ps | 239.7, 239.7 ps | 110.0, 110.3 ps |
+| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -34.6 dBc | | | |
+| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -39.1 dB | | | |
+| A/B offset and width difference over 20 samples (balance), ext | | -7.8 to 13.7 ps, -7.1 to 13.3 ps | | | |
 | ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -32.6 dBc | -31.2 dBc | -43.8 dBc |
 | LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.120 | **0.236** | **0.300** | 0.071 |
-| start-up from a 10 ns ramp on the vdd pin, through the filter (startup.startup_ns), ext | at most 50 ns | 18.8 ns | 25.1 ns | 25.2 ns | 13.8 ns |
+| start-up from a ramp on the vdd pin through the filter, worse of 10 ns and 100 ns (startup.startup_ns), ext | at most 50 ns | 17.6 ns | 23.9 ns | 23.9 ns | 15.1 ns |
+| start-up after a 10 ns and after a 100 ns ramp (startup.startup_10_ns, startup_100_ns), ext | budget 45 ns | 17.6, 11.3 ns | 23.9, 10.1 ns | 23.9, 10.2 ns | 13.8, 15.1 ns |
 | settled LO duty (startup.settled_duty_pct), ext | budget 50 ± 0.25 % | 49.89 % | 50.11 % | 50.17 % | 49.79 % |
 | lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
 | model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.46 dB | 0.50 dB | 0.62 dB | 0.46 dB |
 | output noise density at 2.41 GHz, code 7 (codes.noise_nv_rthz), .noise estimate, ext | reported | 3.28 nV/√Hz | 3.66 nV/√Hz | 2.81 nV/√Hz | 2.76 nV/√Hz |
-| power, code 7 (sideband.power_mw), ext | reported off tt | 2.51 mW | 1.81 mW | 1.87 mW | 3.41 mW |
-| supply current with the LO stopped (standby.standby_ua), ext, outside CI | reported | 652 µA | 312 µA | 219 µA | 1288 µA |
+| power, code 7 (sideband.power_mw), ext | reported off tt | 2.58 mW | 1.85 mW | 1.91 mW | 3.50 mW |
+| supply current with the LO stopped (standby.standby_ua), ext, outside CI | reported | 708 µA | 355 µA | 261 µA | 1360 µA |
 
 Bold figures miss their row or budget. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
 CI run) passes DRC and LVS, its switch gates fall in 23.1 ps at tt, 32.7 ps at ss_cold and
@@ -100,13 +102,13 @@ layout script fail LVS.
 
 Reported, not bound (same run): the lower sideband at 2.39 GHz is -10.14 dB at tt, the
 fLO ± fBB products sit 24.4 and 24.8 dB below the sideband at tt (23 dB at worst), and the carrier
-of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-29.6 dBc
-worst sample). The carrier row itself is missed on one of the 20 samples (sample 10, -29.6 dBc,
-next worst -34.8 dBc). The five devices of the power-up bypass stand ahead of the blocks in the
-netlist, so every sample drew new mismatch, and the row was always on the tail of its
-distribution (review row L6). It is listed in `signoff/pending` until the core switches are
-resized for it. The standby row of the table comes from `signoff sim signoff/upmix.toml standby`
-(a 300 ns transient with the LO stopped) on the same circuit.
+of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-34.6 dBc
+worst sample). The carrier row is met by all 20 samples of this draw. The draw before it, with
+the first bypass's five devices ahead of the blocks, read -29.6 dBc on one sample, so the row
+still rests on the tail of its distribution (review row L6) until the core switches are resized
+for it. The standby row of the table comes from `signoff sim signoff/upmix.toml standby` (a
+300 ns transient with the LO stopped) on the same commit, 42 to 73 µA of it the bypass's
+comparator.
 
 The model reads 0.2 to 0.6 dB below the transistors at every code and corner. It solves the
 core as a nonlinear periodic circuit from the gate waveforms of the codes transient and from
@@ -122,8 +124,21 @@ the run folder into doc/records.
 
 ![Codes](doc/codes.png)
 
-The two plots are made by `make plots` (`python3 -m upmix.plots build/signoff/upmix/spec doc`)
+![Start-up](doc/startup.png)
+
+The three plots are made by `make plots` (`python3 -m upmix.plots build/signoff/upmix/spec doc`)
 from the same CI run. The codes plot shows the model's cg3 beside the transistors'.
+
+The power-up bypass (leaf powerup_bypass) puts an 800 µm PMOS across the filter resistor while
+the drop across the filter exceeds about 8 % of vdd (85 to 116 mV over the corners), and opens
+it once the drop falls below about 5 % (51 to 74 mV), both above the 31 to 40 mV that the
+chain's current puts across the filter. The first bypass was timed by a differentiator from the
+vdd pin and did not fire on a 100 ns ramp (note "The power-up bypass fired only on a fast
+ramp"). The startup bench now runs both ramps, the row reads the worse, and the ripple bench
+prints the bypass gate's drop below the pin, at most 0.16 mV with 10 mV of ripple. A 1 µs ramp
+and a drop of the pin to 0.6 V and back within 50 ns were run outside CI at tt and ss_cold, and
+the LO settled at the ramp's end or within 1.4 ns of it, and within 15.1 and 17.7 ns of the
+return (note "Start-up through the vdd_f filter").
 
 The span is the one row of the transistors that stays open. Code 0 conducts too long wherever
 the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
@@ -206,15 +221,14 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-The CI run of commit e2f3507 (`.ci/run` in a clean clone with an empty HOME, 8 cores) spent
-895 s on the spec check of the whole circuit (the 20 balance samples and the four corners of
-every other bench, the startup bench now a 150 ns run of the whole circuit and the ripple bench
-350 ns), 292 s on the two planted circuit faults, and about 25 s on the unit tests, the layout
-and the drawn core's own sign-off. It ended SIGNOFF PASS for mixer_core and SIGNOFF FAIL for
-upmix on the carrier row, which was then listed in `signoff/pending`. The second clean-clone
-run, of commit 0df3892 with that row listed, gave the same figures, SIGNOFF PASS for mixer_core
-and SIGNOFF OPEN for upmix with only the rows of `signoff/pending` open, and took 1393 s of wall
-time (1028 s spec check, 320 s faults). The run of commit 9542195 took 986 s in all.
+The CI run of commit f388c4f (`.ci/run` in a clean clone with an empty HOME and only the system
+directories on PATH, so with the system's Python 3.13, 8 cores) took 1695 s of wall time: 1327 s
+on the spec check of the whole circuit (the 20 balance samples and the four corners of every
+other bench, the startup bench now two runs of the whole circuit in one deck, to 150 ns and to
+240 ns, about 6 minutes of one core a corner), 306 s on the two planted circuit faults, and about
+60 s on the virtual environment, the unit tests, the layout and the drawn core's own sign-off.
+It ended SIGNOFF PASS for mixer_core and SIGNOFF OPEN for upmix, with only cg3_span open.
+The run of commit e2f3507 took 1393 s and that of commit 9542195 986 s.
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6

@@ -72,7 +72,7 @@ which bounds the lag at the ramp's end.
 
 The startup bench now runs the whole top level twice in one deck, with a 10 ns and a 100 ns
 ramp, and the row reads the worse. `signoff sim signoff/upmix.toml startup` on the change
-(schematic leaves, extracted mixer_core) reads:
+(schematic leaves, extracted mixer_core) and the CI run of commit f388c4f read the same:
 
 | corner | 10 ns ramp | 100 ns ramp | bypass off after the 10 ns ramp end |
 |---|---|---|---|
@@ -81,6 +81,6 @@ ramp, and the row reads the worse. `signoff sim signoff/upmix.toml startup` on t
 | ss_cold | 23.9 ns | 10.2 ns | 17.5 ns |
 | ff_cold | 13.8 ns | 15.1 ns | 8.4 ns |
 
-The ripple bench (same change, every corner) reads the bypass gate at most 0.16 mV below the vdd
+The ripple bench (same CI run, every corner) reads the bypass gate at most 0.16 mV below the vdd
 pin through its window, and the spur and path figures within 0.04 dB and 0.001 ps/mV of the
 first bypass (note "Ripple spur from a settled supply").

@@ -1,6 +1,6 @@
 # Ripple spur against frequency
 
-Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of 23 December 2026 (commit e2f3507), folder build/signoff/upmix/spec), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
+Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of 23 December 2026 (commit f388c4f), folder build/signoff/upmix/spec), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
 
 | corner | ripple frequency (MHz) | spur at 3fLO +/- f (dBc) |
 |---|---|---|
@@ -27,7 +27,7 @@ Model: the start and end edges of pulse A move as they did in the ripple bench's
 | ss_hot | 100 | -42.4 |
 | ss_hot | 35 (model, every edge moving as the starts) | -35.0 |
 | ss_hot | 35 (model, starts and ends) | -33.5 |
-| ss_hot | 35 (ripple bench, transistors) | -32.6 |
+| ss_hot | 35 (ripple bench, transistors) | -32.5 |
 | ss_cold | 1 | -18.4 |
 | ss_cold | 1.78 | -18.5 |
 | ss_cold | 3.16 | -19.0 |
@@ -45,7 +45,7 @@ Model: the start and end edges of pulse A move as they did in the ripple bench's
 | ff_cold | 3.16 | -31.1 |
 | ff_cold | 5.62 | -32.3 |
 | ff_cold | 10 | -34.8 |
-| ff_cold | 17.8 | -38.5 |
+| ff_cold | 17.8 | -38.6 |
 | ff_cold | 31.6 | -43.1 |
 | ff_cold | 56.2 | -47.9 |
 | ff_cold | 100 | -52.9 |
