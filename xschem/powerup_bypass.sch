@@ -40,7 +40,7 @@ T {comparator} -400 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=RB w=1e-6 l=150e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 -330 0 0 {name=lRBa lab=vdd}
 C {lab_pin.sym} -300 -270 0 0 {name=lRBb lab=bias}
-T {18 uA at tt and 10 uA at ss_cold, enough for a release within a few ns} -240 -320 0 0 0.2 0.2 {}
+T {18 uA at tt and about 13 uA at ss_cold, enough for a release within a few ns} -240 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 -150 0 0 {name=NB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -180 0 1 {name=lNBd lab=bias}
 C {lab_pin.sym} -320 -150 0 0 {name=lNBg lab=bias}

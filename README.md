@@ -228,7 +228,10 @@ other bench, the startup bench now two runs of the whole circuit in one deck, to
 240 ns, about 6 minutes of one core a corner), 306 s on the two planted circuit faults, and about
 60 s on the virtual environment, the unit tests, the layout and the drawn core's own sign-off.
 It ended SIGNOFF PASS for mixer_core and SIGNOFF OPEN for upmix, with only cg3_span open.
-The run of commit e2f3507 took 1393 s and that of commit 9542195 986 s.
+A second clean-clone run, of commit d1cd4ad (documents only after f388c4f) with an empty HOME and
+the machine's usual PATH, gave the same figures to the last digit and the same verdicts in 1528 s
+(1157 s spec check, 313 s faults). The run of commit e2f3507 took 1393 s and that of commit
+9542195 986 s.
 
 The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
 bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
