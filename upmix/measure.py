@@ -239,8 +239,8 @@ def ripple(folder):
     show("spur_lower_dbc", lower)
 
     # the power-up bypass must stay off, its gate at the vdd pin, all through the window
-    inside = (time >= start) & (time <= stop)
-    show("bypass_gate_mv", np.max(columns["v(vdd)"][inside] - columns["v(xdut.xbypass.pu_gate)"][inside]) * 1e3)
+    _, gate_drop = window(time, columns["v(vdd)"] - columns["v(xdut.xbypass.pu_gate)"], start, stop)
+    show("bypass_gate_mv", gate_drop.max() * 1e3)
 
     ripple = abs(tones.tone(time, columns["v(vdd)"], tones.RIPPLE_FREQUENCY, start, stop))
     if ripple < RIPPLE_FLOOR:

@@ -72,9 +72,7 @@ def bypass(time, gate, pin, ramp_end):
     if on[-1]:
         raise SettleError("the bypass is still on at the end of the run")
     on_time = float(np.sum(np.diff(time)[on[:-1]]))
-    last = np.flatnonzero(on)[-1]
-    release = np.interp(0.0, [gate[last] - pin[last] / 2, gate[last + 1] - pin[last + 1] / 2],
-                        time[last:last + 2])
+    release = crossings(time, gate - pin / 2, 0.0, rising=True)[-1]
     return on_time, release - ramp_end
 
 
