@@ -355,7 +355,10 @@ CI run, ``make plots``). The filter resistor alone would leave vdd_f up to 0.25 
 100 ns ramp and take about 50 ns to close the gap, so an 800 µm PMOS bypasses it at power-up.
 The bypass follows the filter's state: a comparator with hysteresis turns it on when the drop
 from vdd to vdd_f exceeds 85 to 116 mV (about 8 % of vdd) and off when it falls below 51 to
-74 mV (about 5 %), both above the 31 to 40 mV that the chain's current puts across the filter.
+74 mV (about 5 %), both above the 31 to 40 mV that the chain's current puts across the filter
+(thresholds from a DC sweep and the block's current from an operating point of the
+powerup_bypass schematic alone, scratch runs on the circuit of commit f388c4f, note "The
+power-up bypass fired only on a fast ramp").
 In operation its gate sits at vdd (ripple bench, CI run: at most 0.16 mV below the pin with
 10 mV of ripple). The block draws 42 to 73 µA over the corners.
 

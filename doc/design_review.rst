@@ -498,7 +498,8 @@ F7 are closed.
        bench prints ``bypass_gate_mv`` (at most 0.16 mV) with the spur and path figures of the
        first bypass kept. Run once outside CI: a 1 µs ramp and a drop to 0.6 V at tt and
        ss_cold, settled within 1.4 ns of the ramp's end and 17.7 ns of the return (note
-       "Start-up through the vdd_f filter").
+       "Start-up through the vdd_f filter"). Every case is inside the plan's later budget of
+       45 ns for every ramp from 10 ns to 1 µs, which replaced the row's 50 ns as the aim.
    * - G1
      - A held drain cannot be both accurate and fast at code 0. A runt on four fingers couples
        7 to 9 fC into the drain per pulse against about 0.7 fC of code-0 signal, so holding the

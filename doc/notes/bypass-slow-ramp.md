@@ -33,8 +33,8 @@ sit well above the 31 to 40 mV that the chain's current puts across the filter, 
 10 mV of 35 MHz ripple on top of it. The block draws 56 uA at tt (42 to 73 uA over the corners, about 10 uA of it
 through the vdd_f divider).
 
-Static thresholds of the drop (DC sweep of vdd_f against a fixed vdd, scratch deck of the block
-alone):
+Static thresholds of the drop (DC sweep of vdd_f against a fixed vdd, scratch deck of the block's
+schematic alone, kit models, the circuit of commit f388c4f):
 
 | corner | on above (mV) | off below (mV) | loaded drop (mV) |
 |---|---|---|---|
@@ -56,8 +56,9 @@ for the chain) before this one:
   put N1 in triode, and the comparator's output stuck at mid-rail with the bypass half on. The
   mirror is now 4 um by 0.5 um and the bias about 18 uA at tt.
 
-With the fix, the filter-only deck gives these settling times of vdd_f to within 20 mV of its
-final level, counted from the end of the ramp:
+With the fix, the filter-only deck (schematic, scratch runs on the circuit of commit f388c4f)
+gives these settling times of vdd_f to within 20 mV of its final level, counted from the end of
+the ramp:
 
 | ramp | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
