@@ -132,10 +132,9 @@ from the same CI run. The codes plot shows the model's cg3 beside the transistor
 The power-up bypass (leaf powerup_bypass) puts an 800 µm PMOS across the filter resistor while
 the drop across the filter exceeds about 8 % of vdd (85 to 116 mV over the corners), and opens
 it once the drop falls below about 5 % (51 to 74 mV), both above the 31 to 40 mV that the
-chain's current puts across the filter (DC sweep of the block's schematic alone, scratch run, note
-"The power-up bypass fired only on a fast ramp"). The first bypass was timed by a differentiator from the
-vdd pin and did not fire on a 100 ns ramp (note "The power-up bypass fired only on a fast
-ramp"). The startup bench now runs both ramps, the row reads the worse, and the ripple bench
+chain's current puts across the filter (DC sweep of the block's schematic alone, scratch run,
+note "The power-up bypass fired only on a fast ramp"). The first bypass was timed by a
+differentiator from the vdd pin and did not fire on a 100 ns ramp (same note). The startup bench now runs both ramps, the row reads the worse, and the ripple bench
 prints the bypass gate's drop below the pin, at most 0.16 mV with 10 mV of ripple. A 1 µs ramp
 and a drop of the pin to 0.6 V and back within 50 ns were run outside CI at tt and ss_cold, and
 the LO settled at the ramp's end or within 1.4 ns of it, and within 15.1 and 17.7 ns of the
