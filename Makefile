@@ -2,7 +2,7 @@
 
 KIT = ihp-sg13g2
 XSCHEMRC = $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
-CELLS = lo_input angle_gen driver mixer_core powerup_bypass
+CELLS = lo_input angle_gen angle_lock driver mixer_core powerup_bypass
 NETLISTS = $(CELLS:%=build/%.spice)
 CONFIG = signoff/upmix.toml
 

@@ -1,4 +1,4 @@
-angle_gen overlap widths, A/B offset and code settling for codes 0 to 7
+angle_gen overlap widths, A/B offset and code settling at the eight code presets, loop held at rest
 
 * supplies: the block has its own source so that its current is measured alone
 vdut vdd_f 0 {vdd}
@@ -14,7 +14,13 @@ vc0 code0 0 pwl(0 0 19.975n 0 20.025n {vdd} 29.975n {vdd} 30.025n 0 39.975n 0 40
 vc1 code1 0 pwl(0 0 29.975n 0 30.025n {vdd} 49.975n {vdd} 50.025n 0 69.975n 0 70.025n {vdd})
 vc2 code2 0 pwl(0 0 49.975n 0 50.025n {vdd})
 
-xdut lo code2 code1 code0 lo_t lo_c lo_tdn lo_cdn vdd_f 0 angle_gen
+xdut lo vbn vtrimn vtrimp lo_t lo_c lo_tdn lo_cdn vdd_f 0 angle_gen
+
+* the loop's preset bank and trim drive on their own supply, the sense node held below the drop
+* reference, so the trims stay at rest and each code runs at its preset alone (its widest conduction)
+vbb bb 0 {vcm}
+vsense sense 0 {vcm-0.1}
+xlock bb bb code2 code1 code0 sense vcm_s vbn vtrimn vtrimp vaux 0 angle_lock
 
 * the first stages of the driver chains as load
 xlt1 mt lo_t vaux vaux sg13_lv_pmos w=4u l=0.13u ng=2 m=1

@@ -1,4 +1,4 @@
-* upmix codes bench: 200 mV differential DC baseband, code stepped 0 to 7 in one run
+* upmix codes bench: 200 mV differential DC baseband, code stepped 0 to 7 in one run with the loop locked
 .include ../spice/upmix.spice
 .include pa_input.sp
 
@@ -13,11 +13,12 @@ vbbn bb_src_n 0 {vcm-0.1}
 rbbp bb_src_p bb_p 50
 rbbn bb_src_n bb_n 50
 
-* code k holds from 130+20k ns for 20 ns and is measured over its last 10 ns, after vdd_f has settled
-* (36 ns time constant); 100 ps edges through 1 kohm, as from a CMOS register
-vc0 code_src0 0 pwl(0 0 150n 0 150.1n {vdd} 170n {vdd} 170.1n 0 190n 0 190.1n {vdd} 210n {vdd} 210.1n 0 230n 0 230.1n {vdd} 250n {vdd} 250.1n 0 270n 0 270.1n {vdd})
-vc1 code_src1 0 pwl(0 0 170n 0 170.1n {vdd} 210n {vdd} 210.1n 0 250n 0 250.1n {vdd})
-vc2 code_src2 0 pwl(0 0 210n 0 210.1n {vdd})
+* code 0 holds from the operating point to 130 ns and is measured over its last 10 ns, which covers the
+* loop's lock from rest; every later code holds 90 ns, 80 ns for the loop and a 10 ns window, so code k
+* is measured from 120+90k to 130+90k ns. 100 ps edges through 1 kohm, as from a CMOS register
+vc0 code_src0 0 pwl(0 0 130n 0 130.1n {vdd} 220n {vdd} 220.1n 0 310n 0 310.1n {vdd} 400n {vdd} 400.1n 0 490n 0 490.1n {vdd} 580n {vdd} 580.1n 0 670n 0 670.1n {vdd})
+vc1 code_src1 0 pwl(0 0 220n 0 220.1n {vdd} 400n {vdd} 400.1n 0 580n 0 580.1n {vdd})
+vc2 code_src2 0 pwl(0 0 400n 0 400.1n {vdd})
 rcode0 code_src0 code0 1k
 rcode1 code_src1 code1 1k
 rcode2 code_src2 code2 1k
@@ -46,10 +47,16 @@ let g_hi = i(vrep_dhi)/0.01
 let g_lo = i(vrep_dlo)/0.01
 wrdata codes_switch.txt g_mid g_hi g_lo
 
-save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)
-tran 2p 291n 0 4p
+* the loop's reference finger and its sink legs, for the sensed conduction of each code
+save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense)
+save @n.xdut.xlock.xref.nsg13_lv_pmos[ids]
+save @n.xdut.xlock.xk0.nsg13_lv_nmos[ids] @n.xdut.xlock.xk1.nsg13_lv_nmos[ids] @n.xdut.xlock.xk2.nsg13_lv_nmos[ids] @n.xdut.xlock.xk3.nsg13_lv_nmos[ids]
+save @n.xdut.xlock.xk4.nsg13_lv_nmos[ids] @n.xdut.xlock.xk5.nsg13_lv_nmos[ids] @n.xdut.xlock.xk6.nsg13_lv_nmos[ids] @n.xdut.xlock.xk7.nsg13_lv_nmos[ids]
+tran 2p 760n 0 4p
 let out_diff = v(out_p) - v(out_n)
 let bb_diff = v(bb_p) - v(bb_n)
-wrdata codes.txt out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)
+let i_ref = @n.xdut.xlock.xref.nsg13_lv_pmos[ids]
+let i_sink = @n.xdut.xlock.xk0.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk1.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk2.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk3.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk4.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk5.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk6.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk7.nsg13_lv_nmos[ids]
+wrdata codes.txt out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense) i_ref i_sink
 .endc
 .end

@@ -25,7 +25,12 @@ vbbn bb_src_n 0 {vcm-0.1}
 rbbp bb_src_p bb_p 50
 rbbn bb_src_n bb_n 50
 
-xdut t tdn c cdn bb_p bb_n out_p out_n vdd 0 mixer_core
+* sensed common mode, and the sense drains held 40 mV below it as the loop holds them
+vvcms vcm_s 0 {vcm}
+vsensea sense_a 0 {vcm-0.04}
+vsenseb sense_b 0 {vcm-0.04}
+
+xdut t tdn c cdn bb_p bb_n vcm_s sense_a sense_b out_p out_n vdd 0 mixer_core
 
 .include pa_input.sp
 xpa out_p out_n pa_input

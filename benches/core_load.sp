@@ -14,7 +14,11 @@ vcdn cdn 0 {vdd}
 vout_p out_p 0 dc {vcm} ac 1
 vout_n out_n 0 dc {vcm} ac 1
 
-xcore t tdn c cdn bb_p bb_n out_p out_n vdd 0 mixer_core
+* sense fingers: source at vcm, drain held 40 mV below as the loop holds it
+vcms vcm_s 0 {vcm}
+vsense sense 0 {vcm-0.04}
+
+xcore t tdn c cdn bb_p bb_n vcm_s sense sense out_p out_n vdd 0 mixer_core
 
 .control
 ac lin 1 2.41g 2.41g

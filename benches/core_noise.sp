@@ -14,7 +14,11 @@ vtdn tdn 0 {vdd}
 vc c 0 0
 vcdn cdn 0 {vdd}
 
-xcore t tdn c cdn bb_p bb_n out_p out_n vdd 0 mixer_core
+* sense fingers: source at vcm, drain held 40 mV below as the loop holds it
+vcms vcm_s 0 {vcm}
+vsense sense 0 {vcm-0.04}
+
+xcore t tdn c cdn bb_p bb_n vcm_s sense sense out_p out_n vdd 0 mixer_core
 xpa out_p out_n pa_input
 
 .control

@@ -1,4 +1,4 @@
-# mixer_core drawn with the kit's MOS generators: NAND A, switch row, feet row, NAND B
+# mixer_core drawn with the kit's MOS generators: NAND A, sense A, switch row, feet row, sense B, NAND B
 
 # Every finger is its own one-finger device, so that A and B fingers can share one diffusion.
 # Vias stay off in the generator because its via stacks leave Metal2 islands below M2.d.
@@ -195,10 +195,46 @@ proc nand {sign ypmos in indn out mid} {
     rect nwell -4.9 [lindex $well 0] 4.9 [lindex $well 1]
 }
 
-# placement, um: switch row on y = 0, feet below, NAND A above and NAND B below them
+# Sense row on the axis: three switch fingers between shorted dummies, strapped on the same side
+# as their gate net in the switch row, and joined on Metal2 to that net's trunks at x = +/-trunk.
+# Three fingers cannot mirror their stripes, so only the gates and the wiring are symmetric.
+proc sense {y side gate drain trunk} {
+    set sign [expr {$side eq "t" ? 1 : -1}]
+    set gates {}
+    foreach k {-2 -1 0 1 2} {
+        set x [expr {0.51 * $k}]
+        if {abs($k) == 2} {
+            lappend gates [list $x [expr {$k < 0 ? "vcm_s" : $drain}] $side [expr {$x + 0.255 * $k / 2}]]
+        } else {
+            lappend gates [list $x $gate $side]
+        }
+    }
+    set stripes {}
+    foreach j {-3 -2 -1 0 1 2} net [list vcm_s vcm_s $drain vcm_s $drain $drain] {
+        lappend stripes [list [expr {0.255 * (2 * $j + 1)}] $net]
+    }
+    set ysource [expr {$y - 0.8 * $sign}]
+    set ydrain [expr {$y + 0.8 * $sign}]
+    set ystrap [expr {$y + 2.27 * $sign}]
+    row pmos $y 4.0 0.13 $gates $stripes [list vcm_s $ysource $drain $ydrain]
+    strap $side $y 4.0 -0.64 0.64
+    hwire m2 -1.45 1.45 $ysource 0.5
+    hwire m2 -1.45 1.45 $ydrain 0.5
+    via2 0 $ysource
+    pin $drain m2 0 $ydrain
+
+    via1 0 $ystrap
+    hwire m2 -$trunk $trunk $ystrap 0.5
+    foreach x [list -$trunk $trunk] { via2 $x $ystrap }
+}
+
+# placement, um: switch row on y = 0, feet below, NAND A above and NAND B below them.
+# Each sense row sits between the core and its NAND2 and shares the NAND2's ntap.
 set yfeet -4.2
-set ynand_a 6.0
-set ynand_b -11.2
+set ynand_a 10.6
+set ynand_b -15.8
+set ysense_a [expr {$ynand_a - 5.6}]
+set ysense_b [expr {$ynand_b + 5.6}]
 
 # switch row: per side A BB AA BB AA BB AA BB A between shorted dummies, out_p left and out_n right.
 # The gates take their net from the baseband stripe they share, so MSAP and MSBP share one centroid.
@@ -298,18 +334,27 @@ tap p -7.3 7.3 [expr {$yfeet - 1.8}]
 hwire m1 -13.3 13.3 [expr {$yfeet - 1.8}] 0.3
 foreach x {-13.0 13.0} { stack $x [expr {$yfeet - 1.8}] }
 
-# switch well and its tap, shared with NAND A's PMOS
+# switch well and its tap, shared with sense A and NAND A's PMOS
 rect nwell -11.8 -2.31 11.8 [expr {$ynand_a + 2.31}]
-tap n -11.4 11.4 3.2
-hwire m1 -14.3 14.3 3.2 0.3
-foreach x {-14.0 14.0} { stack $x 3.2 }
+set ntap_a [expr {$ynand_a - 2.8}]
+tap n -11.4 11.4 $ntap_a
+hwire m1 -14.3 14.3 $ntap_a 0.3
+foreach x {-14.0 14.0} { stack $x $ntap_a }
 
 nand 1 $ynand_a t tdn ga_n na
 nand -1 $ynand_b c cdn gb_n nb
 
+# sense rows: MSEA in the switch well, MSEB in NAND B's well grown upwards
+sense $ysense_a t ga_n sense_a 4.0
+sense $ysense_b b gb_n sense_b 5.0
+rect nwell -4.9 [expr {$ynand_b + 2.8}] 4.9 [expr {$ysense_b + 2.31}]
+
+# vcm_s on the axis, between the bb_p and bb_n crossings and through the feet
+vwire m3 0 [expr {$ysense_b + 0.8}] [expr {$ysense_a - 0.8}] 0.3
+pin vcm_s m3 0 0.0
+
 # supply spines, Metal3 on both sides
-foreach x {-13.0 13.0} { vwire m3 $x -19.5 14.3 0.6 }
-foreach x {-14.0 14.0} { vwire m3 $x -19.5 14.3 0.6 }
+foreach x {-13.0 13.0 -14.0 14.0} { vwire m3 $x [expr {$ynand_b - 8.3}] [expr {$ynand_a + 8.3}] 0.6 }
 pin vss m3 -13.0 0.0
 pin vdd m3 -14.0 0.0
 

@@ -46,9 +46,10 @@ xbypass vdd vdd_f vss powerup_bypass
 
 * blocks
 xlo lo_in lo vdd_f vss lo_input
-xangle lo code2 code1 code0 lo_t lo_c lo_tdn lo_cdn vdd_f vss angle_gen
+xangle lo vbn vtrimn vtrimp lo_t lo_c lo_tdn lo_cdn vdd_f vss angle_gen
+xlock bb_p bb_n code2 code1 code0 sense vcm_s vbn vtrimn vtrimp vdd_f vss angle_lock
 xdrive lo_t lo_c lo_tdn lo_cdn t c tdn cdn vdd_f vss driver
-xcore t tdn c cdn bb_p bb_n out_p out_n vdd_f vss mixer_core
+xcore t tdn c cdn bb_p bb_n vcm_s sense sense out_p out_n vdd_f vss mixer_core
 
 * estimated wire loads, ideal capacitors standing in for routing that is not drawn; the drawn core carries its own
 cw_lo lo vss 4f
@@ -60,5 +61,8 @@ cw_t t vss 8f
 cw_c c vss 8f
 cw_tdn tdn vss 8f
 cw_cdn cdn vss 8f
+cw_sense sense vss 10f
+cw_vtrimn vtrimn vss 10f
+cw_vtrimp vtrimp vss 10f
 
 .ends upmix

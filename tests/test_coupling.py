@@ -1,6 +1,6 @@
 import pytest
 
-from upmix.coupling import CouplingError, main, read_netlist, terms, value
+from upmix.coupling import CouplingError, main, read_netlist, senses, terms, value
 
 CASE = "tests/cases/coupling_core.spice"
 
@@ -58,3 +58,23 @@ def test_prints_figures(capsys):
     printed = capsys.readouterr().out
     assert "gate_coupling_ff = 0.5000" in printed
     assert "input_coupling_ff = 0.1500" in printed
+
+
+def test_sense_couplings(tmp_path, capsys):
+    # the case has no sense nets, so it gives no sense figures at all
+    assert senses(*read_netlist(CASE)) == {}
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(open(CASE).read().replace(
+        "Cw10 vdd vss 1p\n",
+        "Cw10 vdd vss 1p\nXs0 sense_a ga_n vcm_s vdd sg13_lv_pmos w=4u l=0.13u\n"
+        "Xs1 sense_b gb_n vcm_s vdd sg13_lv_pmos w=4u l=0.13u\n"
+        "Cs0 sense_a out_p 0.04f\nCs1 out_n sense_a__2 0.03f\nCs2 sense_a out_n 0.01f\nCs3 sense_b out_p 0.02f\n",
+    ))
+    coupling, nets = read_netlist(netlist)
+    assert senses(coupling, nets) == pytest.approx(
+        {"sense_a_out_p": 0.04, "sense_a_out_n": 0.04, "sense_b_out_p": 0.02, "sense_b_out_n": 0.0}
+    )
+    main([str(netlist)])
+    printed = capsys.readouterr().out
+    assert "sense_a_out_n_ff = 0.0400" in printed
+    assert "sense_b_out_n_ff = 0.0000" in printed

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -102,26 +104,41 @@ def test_command_fails_on_a_missing_waveform(tmp_path, capsys):
 
 def write_codes_run(folder, dead_code, gains_db=None):
     """A codes run whose code k has gate pulses of 40 + 15k ps and cg3 = 20 log10((k + 1) / 40), none at
-    dead_code (which keeps a residue), and the cg3 in dB that gains_db gives for some codes."""
+    dead_code (which keeps a residue), and the cg3 in dB that gains_db gives for some codes. The loop's
+    sink carries 0.01 (k + 1) of the reference finger's current, six fingers' worth."""
     gains_db = gains_db or {}
-    time = np.arange(0, 300.002e-9, 2e-12)
+    time = np.arange(0, measure.code_window(7)[1] + 0.002e-9, 4e-12)
     gate_a = np.full_like(time, 1.2)
     out = np.zeros_like(time)
+    sink = np.zeros_like(time)
     for code in range(8):
-        inside = (time >= 130e-9 + 20e-9 * code) & (time < 150e-9 + 20e-9 * code)
+        stop = measure.code_window(code)[1]
+        inside = (time >= stop - 20e-9) & (time < stop)
         amplitude = 1e-12 if code == dead_code else 0.01 * (code + 1)
         if code in gains_db:
             amplitude = 2 * 0.2 * 10 ** (gains_db[code] / 20)
         out[inside] = amplitude * np.cos(2 * np.pi * 2.4e9 * time[inside])
+        sink[inside] = 6 * 0.01 * (code + 1) * 20e-6
         if code != dead_code:
             gate_a[inside] = gate_wave(time[inside], 0.1e-9, 40e-12 + 15e-12 * code)
-    gate_b = np.roll(gate_a, int(PERIOD / 2 / 2e-12))
-    rows = np.column_stack([time, out, np.full_like(time, 0.2), gate_a, gate_b])
-    header = "time out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n)"
+    gate_b = np.roll(gate_a, int(PERIOD / 2 / 4e-12))
+    rows = np.column_stack([time, out, np.full_like(time, 0.2), gate_a, gate_b, np.full_like(time, 0.86),
+                            np.full_like(time, -20e-6), sink])
+    header = "time out_diff bb_diff v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense) i_ref i_sink"
     np.savetxt(folder / "codes.txt", rows, header=header, comments="")
     table = np.linspace(0, 1.4, 281)
     conductance = np.clip(0.45 - table, 0, None) / 0.45 * 0.01
     np.savetxt(folder / "codes_switch.txt", np.column_stack([table, conductance, conductance, conductance]), header="v-sweep g_mid g_hi g_lo", comments="")
+
+
+def test_codes_sensed_conduction_from_the_sink(tmp_path, capsys):
+    write_codes_run(tmp_path, dead_code=None)
+    measure.codes(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for code in (0, 7):
+        assert float(figures[f"sensed_{code}"]) == pytest.approx(0.01 * (code + 1), rel=1e-3)
+        ratio = float(figures[f"sensed_{code}"]) / float(figures[f"duty_{code}"])
+        assert float(figures[f"sensed_ratio_{code}"]) == pytest.approx(ratio, rel=1e-4)
 
 
 def test_codes_span_from_live_codes(tmp_path, capsys):
@@ -232,3 +249,111 @@ def test_codes_command_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(SystemExit) as stop:
         measure.main(["codes", str(tmp_path)])
     assert "codes.txt: line 5001" in str(stop.value)
+
+
+LOCK_ZERO, LOCK_SEVEN, LOCK_TAU = 0.05, 0.2, 8e-9
+
+
+def first_order(time):
+    """Conduction of a loop that settles with one time constant: code 0 from the LO's arrival at 20 ns,
+    code 7 from 130 ns and code 0 again from 220 ns."""
+    since = np.clip(time - 20e-9, 0, None)
+    up, down = np.clip(time - 130e-9, 0, None), np.clip(time - 220e-9, 0, None)
+    return np.select([time < 130e-9, time < 220e-9],
+                     [LOCK_ZERO * (1 - np.exp(-since / LOCK_TAU)),
+                      LOCK_SEVEN + (LOCK_ZERO - LOCK_SEVEN) * np.exp(-up / LOCK_TAU)],
+                     LOCK_ZERO + (LOCK_SEVEN - LOCK_ZERO) * np.exp(-down / LOCK_TAU))
+
+
+def write_lock_run(folder, conduction, step=2e-12, columns=None):
+    """A lock run whose pulses give conduction(t) in each LO period, with gb_n half a period after ga_n, the
+    sink legs at 0.9 of the conduction, 10 mV peak to peak of LO ripple on sense, and vtrimn moving from
+    0.4 V at code 0 to 0.6 V at code 7 with the conduction."""
+    time = np.arange(0, 320.001e-9, step)
+    edge = 20e-12
+    gates = []
+    for origin in (20.3e-9, 20.3e-9 + PERIOD / 2):
+        phase = np.mod(time - origin + edge / 2, PERIOD)
+        width = PERIOD * conduction(time - phase)
+        low = np.clip(phase / edge, 0, 1) * np.clip((width + edge - phase) / edge, 0, 1)
+        gates.append(1.2 * (1 - np.where(time < 20e-9, 0, low)))
+    share = conduction(time)
+    sense = 0.85 + 0.005 * np.sin(2 * np.pi * time / PERIOD)
+    vtrimn = 0.4 + 0.2 * (share - LOCK_ZERO) / (LOCK_SEVEN - LOCK_ZERO)
+    reference = np.full_like(time, -100e-6)
+    sink = 0.9 * 6 * 100e-6 * share
+    data = {"v(xdut.xcore.ga_n)": gates[0], "v(xdut.xcore.gb_n)": gates[1], "v(xdut.sense)": sense,
+            "v(xdut.vtrimn)": vtrimn, "i_ref": reference, "i_sink": sink}
+    names = columns or list(data)
+    np.savetxt(folder / "lock.txt", np.column_stack([time] + [data[name] for name in names]),
+               header="time " + " ".join(names), comments="")
+    table = np.linspace(-0.3, 1.7, 401)
+    conductance = np.clip(1.2 - table, 0, None) * 0.01
+    np.savetxt(folder / "lock_switch.txt", np.column_stack([table, conductance, conductance, conductance]),
+               header="v-sweep g_mid g_hi g_lo", comments="")
+
+
+def lock_figures(folder, capsys):
+    measure.lock(folder)
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+
+
+def test_lock_time_of_a_first_order_loop(tmp_path, capsys):
+    write_lock_run(tmp_path, first_order)
+    figures = lock_figures(tmp_path, capsys)
+    step = LOCK_SEVEN - LOCK_ZERO
+    expected = {"start0": np.log(100), "step07": np.log(step / (0.01 * LOCK_SEVEN)), "step70": np.log(step / (0.01 * LOCK_ZERO))}
+    for hold, periods in expected.items():
+        assert figures[f"lock_time_ns_{hold}"] == pytest.approx(1e9 * LOCK_TAU * periods, abs=1e9 * PERIOD)
+    assert figures["overshoot_pct_step07"] < 0.01 and figures["overshoot_pct_step70"] < 0.01
+    assert figures["conduction_0"] == pytest.approx(LOCK_ZERO, rel=1e-3)
+    assert figures["conduction_b_7"] == pytest.approx(LOCK_SEVEN, rel=1e-3)
+    assert figures["sensed_ratio_7"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["sense_current_ua_0"] == pytest.approx(0.9 * 600 * LOCK_ZERO, rel=1e-3)
+    assert figures["sense_swing_mv_0"] == pytest.approx(10, rel=1e-3)
+    assert figures["vtrimn_7"] == pytest.approx(0.6, abs=1e-3)
+    assert figures["vtrimn_0_return"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_lock_overshoot_of_a_step(tmp_path, capsys):
+    def overshooting(time):
+        step = LOCK_SEVEN - LOCK_ZERO
+        late = [(130e-9, LOCK_SEVEN + 0.25 * step), (130e-9 + 10 * PERIOD, LOCK_SEVEN),
+                (220e-9, LOCK_ZERO - 0.1 * step), (220e-9 + 10 * PERIOD, LOCK_ZERO)]
+        share = first_order(time)
+        for start, value in late:
+            share = np.where(time >= start, value, share)
+        return share
+
+    write_lock_run(tmp_path, overshooting)
+    figures = lock_figures(tmp_path, capsys)
+    assert figures["overshoot_pct_step07"] == pytest.approx(25, abs=0.1)
+    assert figures["overshoot_pct_step70"] == pytest.approx(10, abs=0.1)
+    assert figures["lock_time_ns_step07"] == pytest.approx(1e9 * 10 * PERIOD, abs=1e9 * PERIOD)
+    assert figures["conduction_min_step70"] == pytest.approx(LOCK_ZERO - 0.015, rel=1e-3)
+
+
+def wandering(time):
+    return first_order(time) * np.where(time >= 220e-9, 1 + 0.03 * np.sin(2 * np.pi * time / 20e-9), 1)
+
+
+def creeping(time):
+    return first_order(time) * np.where(time >= 220e-9, 1 + 0.001 * (time - 220e-9) / PERIOD, 1)
+
+
+@pytest.mark.parametrize("conduction, message", [(wandering, "step70 ga_n: .*not locked"), (creeping, "step70 ga_n: .*still drifts")])
+def test_a_hold_that_never_settles_gives_no_lock_time(tmp_path, capsys, conduction, message):
+    write_lock_run(tmp_path, conduction)
+    measure.lock(tmp_path)
+    printed = capsys.readouterr().out
+    assert re.search(message, printed)
+    assert "lock_time_ns_step70 =" not in printed and "overshoot_pct_step70 =" not in printed
+    assert "lock_time_ns_step07 =" in printed and "conduction_0_return =" in printed
+
+
+def test_lock_command_fails_on_a_missing_column(tmp_path):
+    write_lock_run(tmp_path, first_order, columns=["v(xdut.xcore.ga_n)", "v(xdut.xcore.gb_n)", "v(xdut.sense)", "i_ref", "i_sink"])
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["lock", str(tmp_path)])
+    assert "no column v(xdut.vtrimn)" in str(stop.value)

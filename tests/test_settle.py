@@ -3,11 +3,17 @@ import math
 import numpy as np
 import pytest
 
-from upmix.settle import GATE_COLUMN, LO_COLUMN, PERIOD, PIN_COLUMN, RAMP_END, SUPPLY_COLUMN, SettleError, bypass, main, startup
+from upmix.settle import (GATE_COLUMN, LO_COLUMN, PERIOD, PIN_COLUMN, RAMP_END, SUPPLY_COLUMN, SWITCH_A_COLUMN,
+                          SWITCH_B_COLUMN, SWITCH_TABLE, SettleError, bypass, lock, main, period_conduction, startup)
 from upmix.tones import ToneError, read_wave
 
 EDGE = 20e-12
 STEP = 1e-12
+
+# a switch whose conductance falls linearly from full on at a 0 V gate to off at 1.2 V, so that the
+# conduction of a trapezoid pulse is its width at mid-swing over the period
+TABLE_GATE = np.round(np.arange(-0.3, 1.7 + 1e-9, 0.005), 3)
+TABLE_CONDUCTANCE = np.clip((1.2 - TABLE_GATE) / 1.2, 0.0, 1.0)
 
 
 def square(duties, vdd=1.2, first_rise=RAMP_END + 0.3e-9):
@@ -33,13 +39,31 @@ def gate_low_until(time, supply, release):
     return np.where(time < release, 0.0, supply)
 
 
-def write_wave(path, time, lo, supply, gate=None,
-               header=f" time  {LO_COLUMN}  {SUPPLY_COLUMN}  {GATE_COLUMN}  {PIN_COLUMN}"):
-    """The pin and vdd_f are the same ramp here, and the gate follows the pin unless given."""
+def switch_gate(time, widths, delay=0.3e-9, vdd=1.2):
+    """Active-low switch gate with one pulse in each LO period after RAMP_END, falling delay into it,
+    its width at mid-swing given in periods."""
+    corners_time, corners_value = [0.0], [vdd]
+    for number, width in enumerate(widths):
+        fall = RAMP_END + number * PERIOD + delay
+        corners_time += [fall - EDGE / 2, fall + EDGE / 2, fall + width * PERIOD - EDGE / 2, fall + width * PERIOD + EDGE / 2]
+        corners_value += [vdd, 0.0, 0.0, vdd]
+    return np.interp(time, corners_time, corners_value)
+
+
+def write_wave(path, time, lo, supply, gate=None, switch=None):
+    """The pin and vdd_f are the same ramp here, the bypass gate follows the pin and the switch is off unless given."""
     gate = supply if gate is None else gate
-    rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e}  {g:.8e}  {b:.8e} " for t, a, b, g in zip(time, lo, supply, gate))
+    switch = np.full_like(time, 1.2) if switch is None else switch
+    header = f" time  {LO_COLUMN}  {SUPPLY_COLUMN}  {GATE_COLUMN}  {PIN_COLUMN}  {SWITCH_A_COLUMN}  {SWITCH_B_COLUMN}"
+    rows = "\n".join(f" {t:.8e}  {a:.8e}  {b:.8e}  {g:.8e}  {b:.8e}  {w:.8e}  {w:.8e} "
+                     for t, a, b, g, w in zip(time, lo, supply, gate, switch))
     path.write_text(header + "\n" + rows + "\n")
     return path
+
+
+def write_table(folder):
+    rows = "\n".join(f" {v:.6e}  {g:.6e}  {g:.6e}  {g:.6e}" for v, g in zip(TABLE_GATE, TABLE_CONDUCTANCE))
+    (folder / SWITCH_TABLE).write_text(" v-sweep  g_mid  g_hi  g_lo\n" + rows + "\n")
 
 
 @pytest.mark.parametrize("start", [0.30, 0.70])
@@ -129,6 +153,60 @@ def test_a_bypass_still_on_at_the_end_fails():
         bypass(time, np.zeros_like(supply), supply, RAMP_END)
 
 
+@pytest.mark.parametrize("start", [0.10, 0.40])
+def test_exponential_lock_gives_the_known_time(start):
+    tau = 8e-9
+    widths = [0.25 + (start - 0.25) * math.exp(-number * PERIOD / tau) for number in range(100)]
+    first_good = next(number for number, width in enumerate(widths) if abs(width / 0.25 - 1) <= 0.01 - 1e-6)
+    time = np.arange(0.0, RAMP_END + 100 * PERIOD, STEP)
+
+    delay, final = lock(time, switch_gate(time, widths), TABLE_GATE, TABLE_CONDUCTANCE)
+
+    # 60 % of conduction error down to 1 % takes tau ln 60
+    assert delay == pytest.approx(first_good * PERIOD, abs=1e-12)
+    assert delay == pytest.approx(tau * math.log(60), abs=PERIOD)
+    assert final == pytest.approx(0.25, abs=1e-4)
+
+
+def test_pulses_across_the_period_edges_on_a_coarse_step():
+    time = np.arange(0.0, RAMP_END + 40 * PERIOD, 4e-12) + 1.7e-12
+    gate = switch_gate(time, [0.25] * 41, delay=-0.125 * PERIOD)
+
+    _, shares = period_conduction(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, RAMP_END)
+    delay, final = lock(time, gate, TABLE_GATE, TABLE_CONDUCTANCE)
+
+    assert len(shares) == 39
+    assert shares == pytest.approx(0.25, abs=1e-3)
+    assert delay == 0.0
+    assert final == pytest.approx(0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("widths", [
+    [0.1 + 0.003 * number for number in range(100)],
+    [0.25 + 0.1 * math.sin(number * PERIOD / 6e-9) for number in range(100)],
+    [0.25 * (1 + 0.0004 * number) for number in range(100)],
+], ids=["ramp", "ringing", "slow drift"])
+def test_a_loop_that_never_locks_fails(widths):
+    time = np.arange(0.0, RAMP_END + 100 * PERIOD, STEP)
+    with pytest.raises(SettleError, match="not locked"):
+        lock(time, switch_gate(time, widths), TABLE_GATE, TABLE_CONDUCTANCE)
+
+
+def test_a_switch_that_never_conducts_fails():
+    time = np.arange(0.0, RAMP_END + 20 * PERIOD, STEP)
+    with pytest.raises(SettleError, match="does not conduct"):
+        lock(time, np.full_like(time, 1.2), TABLE_GATE, TABLE_CONDUCTANCE)
+
+
+def test_a_short_run_or_a_gate_off_the_table_fails():
+    time = np.arange(0.0, RAMP_END + 6 * PERIOD, STEP)
+    with pytest.raises(SettleError, match="only 5 whole LO periods"):
+        lock(time, switch_gate(time, [0.25] * 6), TABLE_GATE, TABLE_CONDUCTANCE)
+    time = np.arange(0.0, RAMP_END + 20 * PERIOD, STEP)
+    with pytest.raises(SettleError, match="outside the conductance table"):
+        lock(time, 2 * switch_gate(time, [0.25] * 20), TABLE_GATE, TABLE_CONDUCTANCE)
+
+
 def test_one_file_round_trip_and_printout(tmp_path, capsys):
     time, lo, supply = square([0.5] * 30)
     path = write_wave(tmp_path / "startup.txt", time, lo, supply, gate_low_until(time, supply, 12e-9))
@@ -141,14 +219,24 @@ def test_one_file_round_trip_and_printout(tmp_path, capsys):
     assert float(lines["settled_duty_pct"]) == pytest.approx(50.0, abs=0.01)
     assert float(lines["bypass_on_ns"]) == pytest.approx(12.0 - 2.5, abs=0.01)
     assert float(lines["bypass_release_ns"]) == pytest.approx(2.0, abs=0.01)
+    assert "lock_ns" not in lines and "settled_ns" not in lines
+
+    write_table(tmp_path)
+    write_wave(path, time, lo, supply, switch=switch_gate(time, [0.3] * 30))
+    main(["--file", str(path), "--ramp-end-ns", "10", "--table", str(tmp_path / SWITCH_TABLE)])
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["lock_ns"]) == 0.0
+    assert float(lines["conduction"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(lines["settled_ns"]) == pytest.approx(0.3, abs=1e-3)
 
 
 def test_the_bench_folder_prints_the_worse_ramp(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr("upmix.settle.RAMPS", {"10": RAMP_END, "100": RAMP_END})
+    write_table(tmp_path)
     time, lo, supply = square([0.5] * 60)
-    write_wave(tmp_path / "startup_10.txt", time, lo, supply)
-    late = [0.45] * 20 + [0.501] * 40
-    write_wave(tmp_path / "startup_100.txt", *square(late))
+    write_wave(tmp_path / "startup_10.txt", time, lo, supply, switch=switch_gate(time, [0.2] * 30 + [0.3] * 30))
+    time, lo, supply = square([0.45] * 20 + [0.501] * 40)
+    write_wave(tmp_path / "startup_100.txt", time, lo, supply, switch=switch_gate(time, [0.25] * 60))
 
     main([str(tmp_path)])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -159,9 +247,38 @@ def test_the_bench_folder_prints_the_worse_ramp(tmp_path, capsys, monkeypatch):
     assert float(lines["bypass_on_10_ns"]) == 0.0
     assert "bypass_release_10_ns" not in lines
 
+    # the LO is later in the 100 ns run, the loop in the 10 ns run
+    assert float(lines["lock_10_ns"]) == pytest.approx(30 * PERIOD * 1e9, abs=1e-3)
+    assert float(lines["lock_100_ns"]) == 0.0
+    assert float(lines["conduction_10"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(lines["conduction_100"]) == pytest.approx(0.25, abs=1e-3)
+    assert float(lines["lock_ns"]) == float(lines["lock_10_ns"])
+    assert float(lines["settled_ns"]) == float(lines["lock_10_ns"])
 
-def test_the_bench_folder_needs_both_runs(tmp_path):
-    write_wave(tmp_path / "startup_10.txt", *square([0.5] * 30))
+
+def test_a_loop_still_moving_leaves_the_lock_open(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr("upmix.settle.RAMPS", {"10": RAMP_END, "100": RAMP_END})
+    write_table(tmp_path)
+    time, lo, supply = square([0.5] * 60)
+    write_wave(tmp_path / "startup_10.txt", time, lo, supply, switch=switch_gate(time, [0.25] * 60))
+    write_wave(tmp_path / "startup_100.txt", time, lo, supply,
+               switch=switch_gate(time, [0.1 + 0.003 * number for number in range(60)]))
+
+    main([str(tmp_path)])
+    printed = capsys.readouterr().out.splitlines()
+    lines = dict(line.split(" = ") for line in printed if " = " in line)
+    assert "lock_100: the conduction loop is still moving at the end of the run" in printed
+    assert float(lines["lock_10_ns"]) == 0.0 and "lock_100_ns" not in lines
+    assert "lock_ns" not in lines and "settled_ns" not in lines
+    assert float(lines["startup_ns"]) == pytest.approx(0.3, abs=1e-3)
+
+
+def test_the_bench_folder_needs_both_runs_and_the_table(tmp_path):
+    with pytest.raises(SystemExit, match="startup_switch.txt.*cannot read the conductance table"):
+        main([str(tmp_path)])
+    write_table(tmp_path)
+    time, lo, supply = square([0.5] * 30)
+    write_wave(tmp_path / "startup_10.txt", time, lo, supply, switch=switch_gate(time, [0.25] * 30))
     with pytest.raises(SystemExit, match="startup_100.txt.*cannot read"):
         main([str(tmp_path)])
 

@@ -136,11 +136,10 @@ def device_tables(folder, vcm):
 
 def parameters(folder, load):
     table = measure.switch_table(folder)
-    time, columns = tones.read_wave(folder / "codes.txt", measure.CODES_START, measure.CODES_START + 150e-9)
+    time, columns = tones.read_wave(folder / "codes.txt", measure.code_window(0)[0], measure.code_window(7)[1])
     codes = []
     for code in range(8):
-        start = measure.CODES_START + 20e-9 * code
-        stop = start + 10e-9
+        start, stop = measure.code_window(code)
         codes.append({"code": code,
                       "gate_a": one_period(time, columns["v(xdut.xcore.ga_n)"], start, stop).tolist(),
                       "gate_b": one_period(time, columns["v(xdut.xcore.gb_n)"], start, stop).tolist(),

@@ -1,4 +1,4 @@
-"""Coupling of the switch gates and NAND inputs to out_p against out_n, from the extracted mixer_core's capacitors."""
+"""Coupling of the switch gates, NAND inputs and sense drains to out_p and out_n, from the extracted mixer_core's capacitors."""
 
 import itertools
 import os
@@ -12,6 +12,7 @@ NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?
 GATES = ("ga_n", "gb_n")
 INPUTS = (("t", "c"), ("tdn", "cdn"))
 OUTPUTS = ("out_p", "out_n")
+SENSES = ("sense_a", "sense_b")
 
 
 class CouplingError(ValueError):
@@ -97,16 +98,29 @@ def terms(coupling, nets):
     return gate, max(inputs, key=abs)
 
 
+def senses(coupling, nets):
+    """C(sense, out) in fF for each sense drain and output, named like sense_a_out_p. A netlist drawn
+    before the sense fingers has no sense nets, and gives nothing here rather than zeros."""
+    return {
+        f"{sense}_{output}": coupling.get(frozenset((sense, output)), 0.0)
+        for sense in SENSES if sense in nets
+        for output in OUTPUTS
+    }
+
+
 def main(arguments):
     path = arguments[0] if arguments else os.environ.get("SIGNOFF_NETLIST")
     if not path:
         sys.exit("coupling: give the extracted netlist, or run under signoff, which sets SIGNOFF_NETLIST")
     try:
-        gate, inputs = terms(*read_netlist(path))
+        coupling, nets = read_netlist(path)
+        gate, inputs = terms(coupling, nets)
     except CouplingError as error:
         sys.exit(f"coupling: {error}")
     print(f"gate_coupling_ff = {gate:.4f}")
     print(f"input_coupling_ff = {inputs:.4f}")
+    for name, capacitance in senses(coupling, nets).items():
+        print(f"{name}_ff = {capacitance:.4f}")
 
 
 if __name__ == "__main__":

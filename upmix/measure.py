@@ -17,8 +17,18 @@ PERIOD = 1 / tones.LO_FREQUENCY
 # by the core_sweep bench (doc/records/core_sweep.md).
 DEAD_CG3_DB = -40.0
 
-# the codes bench holds each code for 20 ns from here on and measures its last 10 ns
-CODES_START = 140e-9
+# The codes bench holds code 0 from the operating point to 130 ns and every later code for 90 ns, so
+# that the conduction loop has locked (80 ns after a code change) before each 10 ns window.
+CODE0_END = 130e-9
+CODE_HOLD = 90e-9
+CODE_WINDOW = 10e-9
+SENSE_FINGERS = 6
+
+
+def code_window(code):
+    """Start and end of the measuring window of one code in the codes bench."""
+    stop = CODE0_END + CODE_HOLD * code
+    return stop - CODE_WINDOW, stop
 
 # The ripple bench starts from an operating point with the LO at rest, so vdd_f falls by about 30 mV
 # once the LO runs and settles with the filter's 21 to 36 ns. Its window starts 150 ns in to avoid that.
@@ -154,20 +164,32 @@ def switch_table(folder, name="codes_switch.txt", columns=("mid", "hi", "lo")):
     return {"gate": data[:, 0]} | {column: data[:, index] for index, column in enumerate(columns, 1)}
 
 
+def sensed_conduction(time, sink, reference, start, stop):
+    """Conduction that the loop holds: the mean sink current over the reference finger's, per sense finger."""
+    held = tones.average(time, sink, start, stop)
+    full = abs(tones.average(time, reference, start, stop))
+    if full <= 0:
+        raise ToneError("the reference finger carries no current in the window")
+    return held / full / SENSE_FINGERS
+
+
 def codes(folder):
     """Print the figures of each code, and return cg3 in dB and the effective conduction per code."""
     table = switch_table(folder)
-    time, columns = tones.read_wave(folder / "codes.txt", CODES_START, CODES_START + 150e-9)
+    time, columns = tones.read_wave(folder / "codes.txt", code_window(0)[0], code_window(7)[1])
     out, baseband = columns["out_diff"], columns["bb_diff"]
     gate_a, gate_b = columns["v(xdut.xcore.ga_n)"], columns["v(xdut.xcore.gb_n)"]
     gains, shares = [], []
     for code in range(8):
-        start, stop = CODES_START + 20e-9 * code, CODES_START + 10e-9 + 20e-9 * code
+        start, stop = code_window(code)
         dc_input = tones.average(time, baseband, start, stop)
         gains.append(db(tones.third_harmonic_gain(time, out, dc_input, start, stop)))
         shares.append(conduction(time, gate_a, table["gate"], table["mid"], start, stop))
+        sensed = sensed_conduction(time, columns["i_sink"], columns["i_ref"], start, stop)
         show(f"cg3_db_{code}", gains[-1])
         show(f"duty_{code}", shares[-1])
+        show(f"sensed_{code}", sensed)
+        show(f"sensed_ratio_{code}", sensed / shares[-1] if shares[-1] > 0 else float("nan"))
         show(f"conduction_ps_{code}", shares[-1] * PERIOD * 1e12)
         for side in ("hi", "lo"):
             show(f"duty_{side}_{code}", conduction(time, gate_a, table["gate"], table[side], start, stop))
@@ -250,8 +272,130 @@ def ripple(folder):
     show("path_ps_per_mv", modulation(starts, tones.RIPPLE_FREQUENCY) * 1e12 / (ripple * 1e3))
 
 
+# The lock bench holds code 0 from the LO's arrival, code 7 from 130 ns and code 0 again from 220 ns to the
+# end. Every edge falls on a whole LO period after the arrival, so each hold ends on one too.
+LOCK_HOLDS = (("start0", 20e-9, 130e-9), ("step07", 130e-9, 220e-9), ("step70", 220e-9, 320e-9))
+LOCK_SUFFIXES = {"start0": "0", "step07": "7", "step70": "0_return"}
+LOCK_TOLERANCE = 0.01
+LOCK_DRIFT = 0.0025
+FINAL_PERIODS = 8
+
+
+def pulse_centre(time, gate, gate_table, conductance, start, stop):
+    """Time of the switch pulses' centroid within the LO period, from start, over [start, stop]."""
+    order = np.argsort(gate_table)
+    time, gate = window(time, gate, start, stop)
+    share = np.interp(gate, np.asarray(gate_table)[order], np.asarray(conductance)[order])
+    weight = np.diff(time) * (share[1:] + share[:-1]) / 2
+    rotation = np.exp(2j * np.pi * (time[:-1] - start) / PERIOD)
+    centroid = np.sum(weight * rotation)
+    if not abs(centroid) > 0.5 * np.sum(np.abs(weight)):
+        raise ToneError(f"no switch pulses that repeat every LO period between {start:g} s and {stop:g} s")
+    return np.mod(np.angle(centroid) / (2 * np.pi), 1) * PERIOD
+
+
+def period_conduction(time, gate, gate_table, conductance, cut, start, stop):
+    """Start and conduction of each whole period inside [start, stop], cut at start + cut + k periods."""
+    first = start + cut
+    count = int(np.floor((stop - first) / PERIOD + 1e-9))
+    starts = first + PERIOD * np.arange(count)
+    shares = np.array([conduction(time, gate, gate_table, conductance, begin, begin + PERIOD) for begin in starts])
+    return starts, shares
+
+
+class Unlocked(ToneError):
+    """A hold whose conduction is still moving at its end."""
+
+
+def locking(starts, shares, final, event):
+    """Time from event to the first period from which every period stays within LOCK_TOLERANCE of the final
+    conduction. The two halves of the final periods must agree within LOCK_DRIFT, because a tail with a time
+    constant of about 14 LO periods that moves that much is still 1 % from its end."""
+    if len(shares) < 2 * FINAL_PERIODS:
+        raise ToneError(f"only {len(shares)} LO periods in the hold, too few for a lock")
+    if not final > 0:
+        raise ToneError("the switch does not conduct at the end of the hold")
+    good = np.abs(shares - final) <= LOCK_TOLERANCE * final
+    first = len(good) - np.argmin(good[::-1]) if not good.all() else 0
+    if first > len(shares) - FINAL_PERIODS:
+        raise Unlocked(f"the conduction has not locked by the end of the hold (final {final:.4g})")
+    drift = shares[-FINAL_PERIODS // 2:].mean() - shares[-FINAL_PERIODS:-FINAL_PERIODS // 2].mean()
+    if not abs(drift) <= LOCK_DRIFT * final:
+        raise Unlocked(f"the conduction still drifts at the end of the hold ({drift / final:+.2%} over "
+                        f"{FINAL_PERIODS // 2} periods)")
+    return starts[first] - event
+
+
+def overshoot(shares, final, initial):
+    """Largest excursion past the final value after the first period that reaches it, over the step."""
+    step = final - initial
+    if not abs(step) > LOCK_TOLERANCE * final:
+        raise ToneError(f"no step to take an overshoot from ({initial:.4g} to {final:.4g})")
+    past = (shares - final) / step
+    return max(past[np.argmax(past >= 0):].max(), 0.0)
+
+
+def lock(folder):
+    table = switch_table(folder, "lock_switch.txt")
+    gates = {"a": "v(xdut.xcore.ga_n)", "b": "v(xdut.xcore.gb_n)"}
+    time, columns = tones.read_wave(folder / "lock.txt", 0.0, LOCK_HOLDS[-1][2],
+                                    names=(*gates.values(), "v(xdut.sense)", "v(xdut.vtrimn)", "i_ref", "i_sink"))
+    arrival, end = LOCK_HOLDS[0][1], LOCK_HOLDS[-1][2]
+
+    # cut every period half a period from the pulses, so that no pulse is split between two periods
+    cuts = {}
+    for side, column in gates.items():
+        centre = pulse_centre(time, columns[column], table["gate"], table["mid"], arrival, end)
+        cuts[side] = np.mod(centre + PERIOD / 2, PERIOD)
+
+    # a hold that does not lock loses its lock time and overshoot only, so that their rows read as not
+    # measured while every other figure is kept; a hold that cannot be measured fails the run at the end
+    before = {side: 0.0 for side in gates}
+    failures = []
+    for hold, start, stop in LOCK_HOLDS:
+        finals, lock_times, overshoots, least = {}, [], [], []
+        for side, column in gates.items():
+            starts, shares = period_conduction(time, columns[column], table["gate"], table["mid"], cuts[side], start, stop)
+            print(f"{hold} g{side}_n conduction per LO period from {starts[0] * 1e9:.4g} ns: "
+                  + " ".join(f"{share:.4g}" for share in shares))
+            finals[side] = shares[-FINAL_PERIODS:].mean()
+            least.append(shares.min())
+            try:
+                lock_times.append(locking(starts, shares, finals[side], start))
+                overshoots.append(overshoot(shares, finals[side], before[side]))
+            except Unlocked as error:
+                print(f"{hold} g{side}_n: {error}")
+            except ToneError as error:
+                failures.append(f"{hold}, g{side}_n: {error}")
+        suffix = LOCK_SUFFIXES[hold]
+        show(f"conduction_{suffix}", finals["a"])
+        show(f"conduction_b_{suffix}", finals["b"])
+        if len(overshoots) == len(gates):
+            show(f"lock_time_ns_{hold}", 1e9 * max(lock_times))
+            show(f"overshoot_pct_{hold}", 100 * max(overshoots))
+
+        # after a step down, an undershoot can leave the switches off for a period or more
+        if finals["a"] < before["a"]:
+            show(f"conduction_min_{hold}", min(least))
+        before = finals
+
+        # loop figures over the last periods of the hold
+        settled = stop - FINAL_PERIODS * PERIOD, stop
+        sensed = sensed_conduction(time, columns["i_sink"], columns["i_ref"], *settled)
+        show(f"sensed_{suffix}", sensed)
+        if finals["a"] > 0:
+            show(f"sensed_ratio_{suffix}", sensed / finals["a"])
+        show(f"sense_current_ua_{suffix}", 1e6 * tones.average(time, columns["i_sink"], *settled))
+        _, sense = window(time, columns["v(xdut.sense)"], *settled)
+        show(f"sense_swing_mv_{suffix}", 1e3 * np.ptp(sense))
+        show(f"vtrimn_{suffix}", tones.average(time, columns["v(xdut.vtrimn)"], stop - PERIOD, stop))
+
+    if failures:
+        raise ToneError("; ".join(failures))
+
+
 BENCHES = {"sideband": sideband, "codes": codes, "balance": balance, "ripple": ripple,
-           "angle_gen_widths": angle_gen_widths}
+           "angle_gen_widths": angle_gen_widths, "lock": lock}
 
 
 def main(arguments):

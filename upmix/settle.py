@@ -1,14 +1,16 @@
-"""Start-up time of the LO at the lo node after the vdd ramp, from the waveforms that the startup bench writes."""
+"""Start-up time of the LO at the lo node and lock time of the conduction loop after the vdd ramp, from the
+waveforms that the startup bench writes."""
 
 import argparse
 import math
 import os
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
-from .measure import crossings
+from .measure import conduction, crossings, switch_table
 from .tones import ToneError, read_wave
 
 PERIOD = 1 / 800e6
@@ -21,13 +23,36 @@ LO_COLUMN = "v(xdut.lo)"
 SUPPLY_COLUMN = "v(xdut.vdd_f)"
 GATE_COLUMN = "v(xdut.xbypass.pu_gate)"
 PIN_COLUMN = "v(vdd)"
+SWITCH_A_COLUMN = "v(xdut.xcore.ga_n)"
+SWITCH_B_COLUMN = "v(xdut.xcore.gb_n)"
+SWITCH_TABLE = "startup_switch.txt"
+
+# The loop has locked once the conduction of every LO period is within LOCK_TOLERANCE of the final
+# value. The halves of the final periods must agree within LOCK_DRIFT of it, a tenth of the band,
+# because the loop's 12 to 15 ns tail leaves their mean three to four times the drift short of
+# where it ends up.
+LOCK_TOLERANCE = 0.01
+LOCK_DRIFT = 0.001
 
 # the bench's two runs: file name and the end of its vdd ramp
 RAMPS = {"10": 10e-9, "100": 100e-9}
 
 
 class SettleError(ValueError):
-    """A waveform that cannot give a start-up time."""
+    """A waveform that cannot give a start-up or lock time."""
+
+
+class NotLocked(SettleError):
+    """A conduction loop still moving at the end of the run."""
+
+
+class Run(NamedTuple):
+    delay: float
+    duty: float
+    bypass_on: float
+    bypass_release: float | None
+    lock: float | None = None
+    conduction: float | None = None
 
 
 def periods(time, square, level):
@@ -76,12 +101,55 @@ def bypass(time, gate, pin, ramp_end):
     return on_time, release - ramp_end
 
 
-def report(path, ramp_end):
-    """Figures of one run: start-up time, settled duty, and the bypass's on time and release."""
-    time, columns = read_wave(path, names=(LO_COLUMN, SUPPLY_COLUMN, GATE_COLUMN, PIN_COLUMN))
+def period_conduction(time, gate, gate_table, conductance, ramp_end):
+    """Start of each whole LO period after ramp_end and the conduction of the switch over it."""
+    count = int((time[-1] - ramp_end) / PERIOD + 1e-6)
+    if count < FINAL_PERIODS:
+        raise SettleError(f"only {count} whole LO periods after the ramp")
+    edges = ramp_end + PERIOD * np.arange(count + 1)
+
+    # Add the period edges as samples. measure.conduction integrates over the samples inside its
+    # window only, and a 4 ps step lost at an edge with the switch on is 0.3 % of a period, which
+    # is 1.6 % of a conduction of 0.2.
+    samples = np.union1d(time[time > ramp_end], edges)
+    levels = np.interp(samples, time, gate)
+    try:
+        shares = [conduction(samples, levels, gate_table, conductance, start, stop)
+                  for start, stop in zip(edges[:-1], edges[1:])]
+    except ToneError as error:
+        raise SettleError(str(error)) from None
+    return edges[:-1], np.array(shares)
+
+
+def lock(time, gate, gate_table, conductance, ramp_end=RAMP_END):
+    """Time from the end of the supply ramp to the first LO period from which the conduction of every
+    period is within LOCK_TOLERANCE of the final conduction, and that final conduction (mean of the
+    last FINAL_PERIODS)."""
+    starts, shares = period_conduction(time, gate, gate_table, conductance, ramp_end)
+    final = shares[-FINAL_PERIODS:].mean()
+    if not final > 0:
+        raise SettleError("the switch does not conduct at the end of the run")
+
+    drift = shares[-FINAL_PERIODS // 2:].mean() - shares[-FINAL_PERIODS:-FINAL_PERIODS // 2].mean()
+    good = np.abs(shares - final) <= LOCK_TOLERANCE * final
+    if not good[-FINAL_PERIODS:].all() or not abs(drift) <= LOCK_DRIFT * final:
+        raise NotLocked("the conduction loop has not locked by the end of the run")
+    first = len(good) - np.argmin(good[::-1]) if not good.all() else 0
+    return starts[first] - ramp_end, final
+
+
+def report(path, ramp_end, table=None):
+    """Figures of one run, and with a conductance table the lock of the conduction loop too."""
+    names = (LO_COLUMN, SUPPLY_COLUMN, GATE_COLUMN, PIN_COLUMN)
+    time, columns = read_wave(path, names=names + ((SWITCH_A_COLUMN,) if table is not None else ()))
     delay, duty = startup(time, columns[LO_COLUMN], columns[SUPPLY_COLUMN], ramp_end)
     on_time, release = bypass(time, columns[GATE_COLUMN], columns[PIN_COLUMN], ramp_end)
-    return delay, duty, on_time, release
+    if table is None:
+        return Run(delay, duty, on_time, release)
+    try:
+        return Run(delay, duty, on_time, release, *lock(time, columns[SWITCH_A_COLUMN], table["gate"], table["mid"], ramp_end))
+    except NotLocked:
+        return Run(delay, duty, on_time, release)
 
 
 def main(arguments):
@@ -89,35 +157,56 @@ def main(arguments):
     parser.add_argument("folder", nargs="?", type=Path, help="the run folder (default $SIGNOFF_DIR)")
     parser.add_argument("--file", type=Path, help="one waveform file in place of the bench's two")
     parser.add_argument("--ramp-end-ns", type=float, help="with --file: the end of its supply ramp")
+    parser.add_argument("--table", type=Path, help="with --file: the replica conductance table, for the lock time")
     options = parser.parse_args(arguments)
     if (options.file is None) != (options.ramp_end_ns is None):
         parser.error("--file and --ramp-end-ns go together")
+    if options.table is not None and options.file is None:
+        parser.error("--table goes with --file")
 
     if options.file is not None:
         runs = {"": (options.file, options.ramp_end_ns * 1e-9)}
+        table_path = options.table
     else:
         folder = options.folder or Path(os.environ.get("SIGNOFF_DIR", "."))
         runs = {name: (folder / f"startup_{name}.txt", ramp_end) for name, ramp_end in RAMPS.items()}
+        table_path = folder / SWITCH_TABLE
 
     figures = {}
+    try:
+        table = switch_table(table_path.parent, table_path.name) if table_path is not None else None
+    except ToneError as error:
+        sys.exit(f"settle: {error}")
     for name, (path, ramp_end) in runs.items():
         try:
-            figures[name] = report(path, ramp_end)
+            figures[name] = report(path, ramp_end, table)
         except (SettleError, ToneError) as error:
             sys.exit(f"settle: {path}: {error}" if isinstance(error, SettleError) else f"settle: {error}")
 
-    for name, (delay, duty, on_time, release) in figures.items():
+    for name, run in figures.items():
         tag = f"_{name}" if name else ""
-        print(f"startup{tag}_ns = {delay * 1e9:.4g}")
-        print(f"settled_duty{tag}_pct = {duty * 100:.4g}")
-        print(f"bypass_on{tag}_ns = {on_time * 1e9:.4g}")
-        if release is not None:
-            print(f"bypass_release{tag}_ns = {release * 1e9:.4g}")
+        print(f"startup{tag}_ns = {run.delay * 1e9:.4g}")
+        print(f"settled_duty{tag}_pct = {run.duty * 100:.4g}")
+        print(f"bypass_on{tag}_ns = {run.bypass_on * 1e9:.4g}")
+        if run.bypass_release is not None:
+            print(f"bypass_release{tag}_ns = {run.bypass_release * 1e9:.4g}")
+        if run.lock is not None:
+            print(f"lock{tag}_ns = {run.lock * 1e9:.4g}")
+            print(f"conduction{tag} = {run.conduction:.4g}")
+        elif table is not None:
+            # no figure, so the lock stays an open item rather than a number the run cannot give
+            print(f"lock{tag}: the conduction loop is still moving at the end of the run")
     if len(figures) > 1:
-        worst_delay = max(delay for delay, _, _, _ in figures.values())
-        worst_duty = max((duty for _, duty, _, _ in figures.values()), key=lambda duty: abs(duty - 0.5))
-        print(f"startup_ns = {worst_delay * 1e9:.4g}")
+        worst_duty = max((run.duty for run in figures.values()), key=lambda duty: abs(duty - 0.5))
+        print(f"startup_ns = {max(run.delay for run in figures.values()) * 1e9:.4g}")
         print(f"settled_duty_pct = {worst_duty * 100:.4g}")
+        if table is not None and all(run.lock is not None for run in figures.values()):
+            print(f"lock_ns = {max(run.lock for run in figures.values()) * 1e9:.4g}")
+
+    # LO and loop both settled, worse ramp
+    if table is not None and all(run.lock is not None for run in figures.values()):
+        settled = max(max(run.delay, run.lock) for run in figures.values())
+        print(f"settled_ns = {settled * 1e9:.4g}")
 
 
 if __name__ == "__main__":

@@ -14,14 +14,14 @@ L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=lo dir=in}
 T {lo} -95 4 0 0 0.2 0.2 {}
 L 4 -120 30 -100 30 {}
-B 5 -122.5 27.5 -117.5 32.5 {name=code2 dir=in}
-T {code2} -95 24 0 0 0.2 0.2 {}
+B 5 -122.5 27.5 -117.5 32.5 {name=vbn dir=in}
+T {vbn} -95 24 0 0 0.2 0.2 {}
 L 4 -120 50 -100 50 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=code1 dir=in}
-T {code1} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 47.5 -117.5 52.5 {name=vtrimn dir=in}
+T {vtrimn} -95 44 0 0 0.2 0.2 {}
 L 4 -120 70 -100 70 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=code0 dir=in}
-T {code0} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=vtrimp dir=in}
+T {vtrimp} -95 64 0 0 0.2 0.2 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=lo_t dir=out}
 T {lo_t} 95 4 0 1 0.2 0.2 {}

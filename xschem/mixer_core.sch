@@ -17,6 +17,9 @@ C {opin.sym} -400 -660 0 0 {name=p7 lab=out_p}
 C {opin.sym} -400 -620 0 0 {name=p8 lab=out_n}
 C {iopin.sym} -400 -580 0 0 {name=p9 lab=vdd}
 C {iopin.sym} -400 -540 0 0 {name=p10 lab=vss}
+C {iopin.sym} -400 -500 0 0 {name=p11 lab=vcm_s}
+C {opin.sym} -400 -460 0 0 {name=p12 lab=sense_a}
+C {opin.sym} -400 -420 0 0 {name=p13 lab=sense_b}
 T {pulse narrower A} 0 -820 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -760 0 0 {name=MPA1 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -790 0 1 {name=lMPA1t lab=vdd}
@@ -141,3 +144,16 @@ C {lab_pin.sym} 1220 -50 0 1 {name=lMF4Nu lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=lMF4Ng lab=ga_n}
 C {lab_pin.sym} 1220 -80 0 1 {name=lMF4Nb lab=vss}
 T {mirror of MF4P} 1290 -90 0 0 0.16 0.16 {}
+T {sense fingers: three core switch fingers on each gate, source at vcm_s, drain at the loop's held sense node} 0 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MSEA l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 90 0 1 {name=lMSEAt lab=vcm_s}
+C {lab_pin.sym} 20 150 0 1 {name=lMSEAu lab=sense_a}
+C {lab_pin.sym} -20 120 0 0 {name=lMSEAg lab=ga_n}
+C {lab_pin.sym} 20 120 0 1 {name=lMSEAb lab=vdd}
+T {three fingers of 4u, as in MSAP: at least 0.5 uA at code 0 with a quarter more gate load} 90 110 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MSEB l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 90 0 1 {name=lMSEBt lab=vcm_s}
+C {lab_pin.sym} 420 150 0 1 {name=lMSEBu lab=sense_b}
+C {lab_pin.sym} 380 120 0 0 {name=lMSEBg lab=gb_n}
+C {lab_pin.sym} 420 120 0 1 {name=lMSEBb lab=vdd}
+T {same as MSEA, on gb_n} 490 110 0 0 0.16 0.16 {}

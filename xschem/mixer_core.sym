@@ -7,8 +7,8 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -10 100 140 {}
-T {@symname} -60 145 0 0 0.3 0.3 {}
+B 4 -100 -10 100 200 {}
+T {@symname} -60 205 0 0 0.3 0.3 {}
 T {@name} -100 -35 0 0 0.2 0.2 {}
 L 4 -120 10 -100 10 {}
 B 5 -122.5 7.5 -117.5 12.5 {name=t dir=in}
@@ -28,6 +28,15 @@ T {bb_p} -95 84 0 0 0.2 0.2 {}
 L 4 -120 110 -100 110 {}
 B 5 -122.5 107.5 -117.5 112.5 {name=bb_n dir=inout}
 T {bb_n} -95 104 0 0 0.2 0.2 {}
+L 4 -120 130 -100 130 {}
+B 5 -122.5 127.5 -117.5 132.5 {name=vcm_s dir=inout}
+T {vcm_s} -95 124 0 0 0.2 0.2 {}
+L 4 100 90 120 90 {}
+B 5 117.5 87.5 122.5 92.5 {name=sense_a dir=out}
+T {sense_a} 95 84 0 1 0.2 0.2 {}
+L 4 100 110 120 110 {}
+B 5 117.5 107.5 122.5 112.5 {name=sense_b dir=out}
+T {sense_b} 95 104 0 1 0.2 0.2 {}
 L 4 100 10 120 10 {}
 B 5 117.5 7.5 122.5 12.5 {name=out_p dir=out}
 T {out_p} 95 4 0 1 0.2 0.2 {}

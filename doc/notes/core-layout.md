@@ -16,11 +16,13 @@ From top to bottom, every row centred on the axis (y of the row centres):
 
 | row | y (um) | contents |
 |---|---|---|
-| NAND A | 6, 11, 14 | PMOS row (t and tdn, 6 + 6 fingers), NMOS row (t over tdn, 12 + 12 fingers), ptap on top |
-| well tap | 3.2 | ntap of the one NWell shared by NAND A's PMOS and the switches |
+| NAND A | 10.6, 15.6, 18.6 | PMOS row (t and tdn, 6 + 6 fingers), NMOS row (t over tdn, 12 + 12 fingers), ptap on top |
+| well tap | 7.8 | ntap of the one NWell shared by NAND A's PMOS, sense A and the switches |
+| sense A | 5.0 | MSEA, 3 fingers and 2 dummies on the axis |
 | switches | 0 | MSAP, MSBP left and MSAN, MSBN right, 16 fingers and 2 dummies per side |
 | feet | -4.2 | eight feet in one diffusion, vss on the axis, ptap below |
-| NAND B | -8.4, -11.2, -16.2, -19.2 | the vertical mirror of NAND A with its own ntap, with c, cdn, gb_n and nb |
+| sense B | -10.2 | MSEB, drawn like sense A but strapped below, in NAND B's NWell |
+| NAND B | -13.0, -15.8, -20.8, -23.8 | the vertical mirror of NAND A with its own ntap, with c, cdn, gb_n and nb |
 | supplies | x = +/-13, +/-14 | Metal3 spines for vss and vdd on both sides |
 
 Each NAND2 is symmetric about the axis by itself. Its PMOS fingers run t tdn t tdn t tdn | tdn t
@@ -41,7 +43,7 @@ and comes down on Metal3 to its right-hand track, while bb_n does the same below
 um. Both paths have 3.2 um of Metal3, 2.0 um of Metal2 and four Via2, so they match in R and C.
 
 The gate trunks are pairs of Metal3 wires at x = +/-4 um (ga_n, from NAND A down to the feet) and
-+/-5 um (gb_n, from NAND B up to the switches). NAND B is placed so that both trunks are 12.73 um
++/-5 um (gb_n, from NAND B up to the switches). NAND B is placed so that both trunks are 17.33 um
 long, and the gate straps of both nets have the same extents. A fingers are contacted above their
 row and B fingers below, on Metal1 straps.
 
@@ -51,12 +53,50 @@ A, vss. Over the whole row A and B have the same centroid, but within one side t
 need an out_p stripe at a diffusion end, and its shorted dummy would hang a 2 um by 1 um gate on
 out_p. We took the one-pitch offset, since the feet are weak compared with the switches.
 
+## Sense fingers
+
+MSEA and MSEB (w=12u ng=3) each sit on the axis, MSEA between the switch row and NAND A and MSEB
+between the feet and NAND B, so the A sense is at the A end of the core and the B sense at the B
+end. They cannot sit at the left and right ends of the switch row. The mirror maps one end onto
+the other and keeps A as A, so a ga_n finger at one end would need a ga_n twin at the other, and
+three fingers cannot be split that way. On the axis each row is symmetric about it like a NAND2,
+and ga_n and gb_n still couple equally to out_p and out_n.
+
+Each sense row is drawn like a piece of the switch row: three 4 um fingers at the 0.51 um pitch,
+a shorted dummy at each end, A fingers contacted above and B fingers below on the same Metal1
+strap. With three fingers the stripes run vcm_s, sense_a, vcm_s, sense_a, so the left dummy sits
+on vcm_s and the right one on sense_a (sense_b for MSEB). Only the gates and the wiring are
+mirror-symmetric. The strap is joined on Metal2 to the gate net's own trunks (x = +/-4 um for
+ga_n, +/-5 um for gb_n), so the sense gate is fed from the same trunk as the switch gates.
+
+The sense drains run on a Metal2 track on the side of the row away from the core, where sense_a
+and sense_b are labelled. vcm_s runs on a Metal2 track on the core side of each row and joins the
+two rows on Metal3 along the axis, between the bb_p and bb_n crossings, at least 2.4 um from
+every out_p and out_n shape. Each row shares the ntap of its NAND2, and NAND B's NWell is grown
+upwards to hold MSEB.
+
+Coupling of the sense nets to the outputs, from the signoff run of the working tree with the sense
+rows (`signoff run signoff/mixer_core.toml`, signoff 1.6c, extracted layout):
+
+| net | C to out_p | C to out_n |
+|---|---|---|
+| sense_a | 0.0000 fF | 0.0000 fF |
+| sense_b | 0.0000 fF | 0.0000 fF |
+| vcm_s | 0.049 fF | 0.036 fF |
+
+Magic writes no capacitor between the sense drains and the outputs at all, so the four sense
+figures that upmix.coupling prints are zero. The small vcm_s difference comes from the bb_p and
+bb_n crossings, which are not mirror images of each other. vcm_s carries at least 20 pF, so it
+does no harm. The extracted sense_a and sense_b each have 2.07 fF to vcm_s and about 0.4 fF to
+their own gate net.
+
 ## Sizes
 
-Every device has the schematic's size, drawn as fingers of 4 um (switches and NAND2s, l = 0.13
-um) or one finger of 2 um by 1 um (feet). The series NMOS of the NAND2s (MNA1, MNA2, MNB1, MNB2)
-are w=48u ng=12; they were first drawn at w=32u ng=8, which missed core_gate_fall (see below). The
-dummies are shorted, with gate, drain and source on one net, so LVS drops them:
+Every device has the schematic's size, drawn as fingers of 4 um (switches, sense fingers and
+NAND2s, l = 0.13 um) or one finger of 2 um by 1 um (feet). The series NMOS of the NAND2s (MNA1,
+MNA2, MNB1, MNB2) are w=48u ng=12; they were first drawn at w=32u ng=8, which missed
+core_gate_fall (see below). The dummies are shorted, with gate, drain and source on one net, so
+LVS drops them:
 
 | row | dummies | net |
 |---|---|---|
@@ -64,34 +104,41 @@ dummies are shorted, with gate, drain and source on one net, so LVS drops them:
 | NAND PMOS | 2 | vdd |
 | NAND NMOS | 2 | vss |
 | feet | 2 | vss |
+| sense A | 2 | vcm_s left, sense_a right |
+| sense B | 2 | vcm_s left, sense_b right |
 
-The cell is 28.6 um by 33.8 um, 966.68 um2 (mixer_core.area_um2 of the run below, from the
-extracted layout). The NAND2 NMOS diffusions are 13.56 um wide and stay inside the supply
-spines, so the wider stacks did not change the area.
+The cell is 28.6 um by 43.0 um, 1229.8 um2 (mixer_core.area_um2 of the run below, from the
+extracted layout). The sense rows added 9.2 um of height, 4.6 um at each NAND2. The NAND2 NMOS
+diffusions are 13.56 um wide and stay inside the supply spines, so the wider stacks did not
+change the area.
 
 ## Results
 
-From the run of 23 December 2026 (`signoff run signoff/mixer_core.toml`, signoff 1.6c), on the
-extracted layout (Magic, capacitance only):
+From the signoff run of the working tree with the sense rows (`signoff run
+signoff/mixer_core.toml`, signoff 1.6c), on the extracted layout (Magic, capacitance only):
 
 | check or row | tt | ss_cold | ff_cold |
 |---|---|---|---|
 | DRC | 0 errors | | |
 | LVS | match | | |
-| core_gate_fall, 20-80 % fall of ga_n (at most 35 ps) | 23.1 ps | 32.7 ps | 16.3 ps |
+| core_gate_fall, 20-80 % fall of ga_n (at most 35 ps) | 24.0 ps | 33.8 ps | 16.9 ps |
 | gate_coupling (within 0.3 fF) | 0.0000 fF | | |
 | input_coupling (within 0.3 fF) | 0.0000 fF | | |
+
+Before the sense rows, the run of 23 December 2026 gave 23.1, 32.7 and 16.3 ps for
+core_gate_fall. The sense fingers and their wiring cost 1.1 ps at ss_cold, which
+leaves 1.2 ps of margin there.
 
 The coupling terms are exactly zero because Magic extracts the mirrored geometry identically.
 The row is not blind to asymmetry: on the first drawing, moving only the right-hand ga_n trunk
 from 4.0 to 3.4 um, next to the out_n trunk, gave -0.26 fF in a scratch extraction. The extracted
-wiring of ga_n is 32.0 fF and that of gb_n 32.4 fF. The largest parts are to vdd (11.6 fF and
-10.0 fF) and to na and nb (8.3 fF each), whose Metal1 stripes alternate with those of ga_n and
+wiring of ga_n is 34.0 fF and that of gb_n 35.0 fF. The largest parts are to vdd (12.7 fF and
+11.3 fF) and to na and nb (8.3 fF each), whose Metal1 stripes alternate with those of ga_n and
 gb_n in the NAND2 NMOS rows.
 
-The schematic gives 21.6, 30.0 and 15.5 ps for core_gate_fall at tt, ss_cold and ff_cold (`signoff
-sim signoff/mixer_core.toml core_edges --corner tt,ss_cold,ff_cold --schematic`), so the wiring
-costs 2.7 ps at ss_cold.
+The schematic with the sense fingers gives 22.6, 31.2 and 16.2 ps for core_gate_fall at tt,
+ss_cold and ff_cold (`signoff sim signoff/mixer_core.toml core_edges --corner tt,ss_cold,ff_cold
+--schematic`), so the wiring costs 2.6 ps at ss_cold.
 
 ## What failed on the way
 
@@ -106,4 +153,6 @@ costs 2.7 ps at ss_cold.
   ga_n only took away a small margin. Adding series NMOS fingers in a scratch copy of the
   extracted netlist gave 34.3 ps for MNA1, MNA2, MNB1 and MNB2 at w=40u ng=10, and 33.4 ps at
   w=48u ng=12. The schematic took the second size, and the NMOS rows of the script grew to 12 + 12
-  fingers, which keeps vss on the centre stripe. Drawn, it gives the 32.7 ps above.
+  fingers, which keeps vss on the centre stripe. Drawn, it gave 32.7 ps.
+- The first sense rows had two M3.d errors. A full via stack on the sense strap left its Metal3
+  pad as an island, although the strap only goes up to Metal2. It is a Via1 now.
