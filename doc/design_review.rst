@@ -331,12 +331,14 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        from vdd to vbb - \|Vtp\|, so code 0 conducted 0.0064 to 0.045 of a period and the span
        read 2.15 to 11.12 dB.
      - serious
-     - Lock the conduction with a sense finger on each switch gate, a reference finger held
-       on and an integrating loop on the common starving bias. Not built yet: a first cut did
-       not settle (note "The first conduction loop did not settle").
-     - Run outside CI: the core sweep (record "cg3 against conduction, mixer_core alone")
-       gives the longest dead overlap as 28, 47, 55 and 17 ps at tt, ss_hot, ss_cold and
-       ff_cold. cg3_span stays open in ``signoff/pending``.
+     - Lock the conduction: angle_lock senses three core switch fingers on each gate against
+       a reference finger held on, and trims the common starving bias of both lines (notes "The
+       first conduction loop did not settle" and "The conduction loop: what failed on the way
+       to angle_lock").
+     - Runs now: the codes bench at every corner (CI run of commit 8d71218): code 0 locks at
+       0.0047, 0.0052, 0.0058 and 0.0049 of a period at tt, ss_hot, ss_cold and ff_cold, and
+       the span reads 14.47, 13.62, 12.76 and 14.04 dB against 12 dB. ss_cold is under the
+       13 dB aim.
    * - L2
      - The startup bench ramped vdd_f directly. With the filter in the bench the LO took
        72.6 ns at tt to settle within 0.25 % of its duty, against 50 ns, and the old check
@@ -347,8 +349,9 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        through the vdd_f filter"). Its first trigger, an RC from the vdd pin, missed slow ramps
        and was replaced for F7.
      - Runs now: the startup bench at every corner, 15.1 to 23.9 ns for the worse of a 10 ns
-       and a 100 ns ramp in the CI run of commit f388c4f. The loop's lock time waits for the
-       loop.
+       and a 100 ns ramp in the CI run of commit f388c4f. The loop's lock time is printed once
+       the loop has locked within the run; it has not at tt and ss_cold (``signoff/pending``,
+       startup_lock_time).
    * - L3
      - The ripple figure carried the settling of vdd_f. Without ripple the spur bins already
        read -47.8 dBc at ss_cold over 50 to 250 ns, so the -30.04 dBc of the row was decided by
@@ -363,8 +366,10 @@ the model's block runs and the carrier margin, which come after the loop. Figure
      - serious
      - Conduction targets spaced on the transistors' cg3 curve, code 7 near 0.10 and every step
        at least 0.5 dB. The curve exists (core sweep): 0.10 gives -9.4 to -10.7 dB and 0.005
-       gives -25.0 to -26.0 dB at the four corners. The targets wait for the loop.
-     - Runs now: the codes bench prints every step. Not built yet: the locked targets.
+       gives -25.0 to -26.0 dB at the four corners. The sink legs give sensed conduction
+       targets of 0.0039 to 0.084 in steps of 1.56.
+     - Runs now: the codes bench prints every step. The smallest step reads 1.40, 0.80, 1.30
+       and 1.30 dB at tt, ss_hot, ss_cold and ff_cold (CI run of commit 8d71218).
    * - P1
      - Gates held just above conduction from a replica rail: a NAND2 whose pull-ups sit on a
        0.34 to 0.66 V rail cannot pull the gates back up, and with an ideal pull-up a 20 ps
@@ -389,7 +394,11 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        sense drain on 0.8 pF settles 3.1 mV above the drain voltage that an ideal source gives
        for the same mean current, because the gate's fall pulls it down during each pulse
        (scratch, tt). The sense must hold the drop during the pulse, not only on average.
-     - Not built yet (note "The first conduction loop did not settle").
+     - Runs now: the drop is about 40 mV and is the same for the sense and reference fingers,
+       because the reference drain follows the sense node. The bench conduction at code 0 reads
+       1.20 to 1.52 times the sensed figure over the corners (codes bench, CI run of commit
+       8d71218), so runts are weighted 0.66 to 0.84, a spread of about ±12 % against ±10 %
+       (``signoff/pending``, sense_twins). At code 7 the ratio is 0.97 to 0.99.
    * - D3
      - The loop gain spreads about 5:1 over codes and corners and the loop carries about
        0.55 ns of delay.
@@ -398,13 +407,16 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        neither and either ran a relaxation cycle or slewed for 100 ns (scratch, tt); at code 0
        the largest error current is the 100 nA sink, so the sense node moves by about
        0.12 mV/ns.
-     - Not built yet.
+     - Runs now: the preset bank of angle_lock (rppd into a code-weighted diode bank) and a
+       transconductor tail that follows the preset. The lock bench gives the step responses;
+       the step from code 7 to code 0 is still slow (``signoff/pending``, lock_time_down).
    * - D4
      - Three bit-weighted legs are linear in the code and cannot make a geometric ladder.
      - serious
      - Eight legs behind a 3-to-8 decoder of series NMOS switches (2, 3, 5, 7, 11, 17, 26 and
-       40 units against 200 for the reference in the first cut).
-     - Not built yet.
+       40 units against 200 for the reference in the first cut). Built as 2, 3, 5, 7, 12, 18,
+       28 and 45 units against 83.
+     - Runs now: the codes bench, every step, at every corner.
    * - D6
      - The codes bench called a code dead below 0.005 of a period, a round number that a
        code-0 band of 0.005 +/- 15 % crosses.

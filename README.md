@@ -23,10 +23,13 @@ the tank is not shorted.
                                    │
  lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n ─► PA input
  (800 MHz  (Cc, self-biased  (splitter, two leads,         (four identical      (two NAND2 narrowers,   (8 nH, 250 fF + trim,
-  sine)     inverter, 2nd     two starved lines,            chains of two        4 PMOS switches,        969 Ω, Q = 8)
-            inverter)         code bias)                    inverters)           8 NMOS feet; drawn)
-                                 ▲                                                   ▲
-                          code2..0 (3 bits)                              bb_p, bb_n (vcm ± 100 mV, 10 MHz, 50 Ω)
+  sine)     inverter, 2nd     two starved lines            chains of two        4 PMOS switches,        969 Ω, Q = 8)
+            inverter)         with trim devices)            inverters)           8 NMOS feet, 6 sense
+                                 ▲                                               fingers; drawn)
+                                 │ vbn (preset), vtrimn, vtrimp                    │ sense, vcm_s
+                                 └──────────────── angle_lock ◄────────────────────┘
+                                                       ▲  ▲
+                                     code2..0 (3 bits) ┘  └ bb_p, bb_n (vcm ± 100 mV, 10 MHz, 50 Ω)
 ```
 
 The pulses are cut at the switch gates. ga_n = nand(t, tdn) is low from the rising edge of t
@@ -35,12 +38,24 @@ a period later from the complement. Everything ahead of the core carries 50 % sq
 width is the rising-input delay of one delay line less its lead, so the splitter's skew moves only
 the A/B offset.
 
+The conduction of the switches is locked, not set. Three sense fingers on each switch gate, each
+a copy of a core switch finger, drain from vcm_s (the baseband common mode) into one sense node,
+and a reference finger held on drains into a second node that an amplifier holds at the sense
+voltage. The code selects one of eight sink legs, 2 to 45 units of a mirror of the reference
+current against its 83, so the loop holds the sensed conduction of the six fingers at 0.004 to
+0.090 of a period in steps of 1.56. The sense node integrates the sense current less the sink,
+and a preamplifier and a transconductor turn its distance from a drop reference into the trim
+currents of small devices beside every starving device of both lines. The code also selects a
+preset of the common starving bias, so the trim only covers the corners. Clamps hold the sense
+node near the drop reference with the LO at rest and keep it from rising to vcm_s.
+
 | block | source | contents |
 |---|---|---|
 | lo_input | xschem/lo_input.sch, lo_input_core.sch | MIM coupling capacitor, inverter self-biased by an rppd feedback resistor, second inverter of the same P/N ratio |
-| angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, and a last stage starved near threshold from vbx), the 3-bit diode bank that sets the starving current |
+| angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, NMOS-starved, all on the common bias vbn), a trim device beside each starving device |
+| angle_lock | xschem/angle_lock.sch | the conduction loop: vcm_s from the baseband pins (2 x 300 Ω, 20 pF), the reference finger and its sink, the amplifier that holds ref at the sense voltage, the 3-to-8 decoder and sink legs, the 2 pF sense integrator, rest and overrange clamps, preamplifier and transconductor into the trim diodes, and the rppd preset bank of vbn |
 | driver | xschem/driver.sch | four identical chains of two inverters, 4u/2u then 16u/8u |
-| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order; drawn and extracted |
+| mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order, three 4 µm sense fingers on each switch gate; drawn and extracted |
 | powerup_bypass | xschem/powerup_bypass.sch | 800 µm PMOS across the filter resistor, switched by a comparator with hysteresis on the drop from vdd to vdd_f (two rppd dividers, NMOS pair, two inverters) |
 | upmix | spice/upmix.spice | top level, vdd_f filter and its bypass, estimated loads of the routing that is not drawn |
 
@@ -49,13 +64,15 @@ the A/B offset.
 | port | direction | description |
 |---|---|---|
 | lo_in | input | 800 MHz sine, AC coupled on chip |
-| bb_p, bb_n | input | baseband, vcm ± 100 mV at 10 MHz, from 50 Ω each |
-| code2, code1, code0 | input | conduction-angle code, static vdd/vss levels, code 7 is the best code |
+| bb_p, bb_n | input | baseband, vcm ± 100 mV at 10 MHz, from 50 Ω each; 600 Ω of rppd between them for vcm_s |
+| code2, code1, code0 | input | conduction-angle code, static vdd/vss levels, selects the locked conduction; code 7 is the best code |
 | out_p, out_n | output | differential RF output to the PA-driver input |
 | vdd, vss | supply | 1.08 to 1.32 V, ground |
 
 Inside, lo runs from lo_input to angle_gen, lo_t, lo_c, lo_tdn and lo_cdn from angle_gen to the
-driver, and t, c, tdn and cdn from the driver to the core.
+driver, and t, c, tdn and cdn from the driver to the core. angle_lock takes sense (sense_a and
+sense_b of the core) and drives vcm_s back to the sense fingers, and vbn, vtrimn and vtrimp to
+angle_gen.
 
 ## Results
 
@@ -189,13 +206,14 @@ with `.venv/bin` first on PATH (`. .venv/bin/activate`).
 | bench | circuit and stimulus | figures |
 |---|---|---|
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
-| codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 to 7 in one run; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, effective conduction and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
+| codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 held from the operating point to 130 ns, then each code 90 ns, measured over the last 10 ns of each hold; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, conduction (duty), sensed conduction and their ratio, and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
 | ripple | sideband run with 10 mV at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins and bypass_gate_mv, the largest drop of the bypass gate below the vdd pin (reported) |
-| startup | whole circuit, vdd pin ramped from 0 in 10 ns (run to 150 ns) and then in 100 ns (run to 240 ns), through the filter, LO from t = 0, baseband at vcm, code 7 | startup_ns (the worse ramp), startup and settled LO duty per ramp, the bypass's on time and release |
+| startup | whole circuit, vdd pin ramped from 0 in 10 ns (run to 150 ns) and then in 100 ns (run to 240 ns), through the filter, LO from t = 0, baseband at vcm, code 7 | startup_ns (the worse ramp), startup and settled LO duty per ramp, the bypass's on time and release, the loop's lock time per ramp once it has locked within the run |
+| lock | whole circuit, LO arriving 20 ns after the operating point at code 0, a step to code 7 at 130 ns and back to code 0 at 220 ns, 320 ns | conduction per LO period, final conduction, lock time to 1 % and overshoot per hold, sensed conduction and its ratio, sense current and swing, vtrimn |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |
 | standby | whole circuit with the LO stopped, code 7, 300 ns transient | standby_ua (no row; run with `signoff sim`) |
-| angle_gen_widths | angle_gen with the driver's first inverters as load, code 0 to 7 | overlap widths, A/B offset and code settling per code (no row; run with `signoff sim`) |
+| angle_gen_widths | angle_gen with the driver's first inverters as load and angle_lock held at rest, so each code runs at its preset alone, code 0 to 7 | overlap widths, A/B offset and code settling per code at the presets (no row; run with `signoff sim`) |
 | core_sweep (`make -j3 core_sweep`) | extracted core alone, inputs through kit inverters, the t/tdn overlap stepped from 0 to 230 ps in one run | conduction and cg3 per step, the residue of switches that never turn on, the conduction at -24 dB and cg3 at 0.005 and 0.10 (no row; writes doc/records/core_sweep.md) |
 | core_edges (signoff/mixer_core.toml) | extracted core alone, inputs through kit inverters | gate_fall_ps |
 | coupling (signoff/mixer_core.toml) | capacitors of the extracted core | gate_coupling_ff, input_coupling_ff |

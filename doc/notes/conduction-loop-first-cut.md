@@ -4,9 +4,9 @@ The span needs code 0 near 0.005 of a period at every corner, which an open-loop
 hold (note "Code 0 does not track the switch turn-on over temperature"). The plan locks the
 conduction instead: one sense finger on each switch gate, a reference finger held on, and a loop
 that trims the starving bias of both delay lines until the sensed conduction equals a target
-that the code selects. A first cut of that loop was built and run outside CI. It is not in the
-product yet, because it does not settle. This note keeps what the runs showed, so that the next
-cut starts from it.
+that the code selects. A first cut of that loop was built and run outside CI and did not settle.
+This note keeps what its runs showed. The loop in the product (angle_lock) started from them, and
+its own failed steps are in the note "The conduction loop: what failed on the way to angle_lock".
 
 Every run here was a scratch netlist: lo_input, angle_gen (changed as described below), the
 driver and the schematic mixer_core with two sense fingers (4 um by 0.13 um, one finger of a
