@@ -6,15 +6,16 @@ upmix is the transmit upconversion mixer of a 2.4 GHz low-power radio in IHP SG1
 harmonic, so the wanted sideband lands at 2.41 GHz at the input of a PA driver. The core is a
 differential passive harmonic mixer built from sg13_lv inverters: two narrow pulses a period,
 half a period apart, connect each output to one baseband pin and then to the other, and weak
-NMOS feet hold the outputs between pulses. A 3-bit code sets the pulse width, the conduction
-angle of the switches, and so the output level. Code 7 is the best code.
+NMOS feet hold the outputs between pulses. A 3-bit code selects the conduction angle of the
+switches, which a loop locks by sensing copies of the switch fingers on the switch gates, and so
+the output level. Code 7 is the best code.
 
 Every figure below names its source and its run. "Transistors" means the whole circuit with
-lo_input, angle_gen and the driver simulated from their schematics and mixer_core from its
-extracted layout (capacitance only). "Model" means the Fourier model of ``upmix/model.py``, fed
-at each corner by the codes bench. The CI run is ``.ci/run`` in a clean clone with an empty
-HOME and the system directories alone on PATH, on 23 December 2026 (``signoff run
-signoff/upmix.toml``, commit f388c4f); its corners are those of the specification, and its
+lo_input, angle_gen, angle_lock, the driver and the power-up bypass simulated from their
+schematics and mixer_core from its extracted layout (capacitance only). "Model" means the Fourier
+model of ``upmix/model.py``, fed at each corner by the codes bench. The CI run is ``.ci/run`` in
+a clean clone with an empty HOME and the machine's usual PATH, on 24 December 2026 (``signoff
+run signoff/upmix.toml``, commit 8d71218); its corners are those of the specification, and its
 mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
@@ -28,9 +29,12 @@ Block diagram
    lo_in ─► lo_input ─lo─► angle_gen ─lo_t, lo_c, lo_tdn, lo_cdn─► driver ─t, c, tdn, cdn─► mixer_core ─► out_p, out_n
             (coupling C,   (splitter, leads,                       (four chains    (two NAND2 narrowers,
              self-biased    two starved delay                       of two          four PMOS switches,
-             inverter)      lines, code bias)                       inverters)      eight NMOS feet)
-                                   ▲                                                     ▲
-                            code2..code0                                          bb_p, bb_n
+             inverter)      lines with trims)                       inverters)      eight NMOS feet,
+                                   ▲                                                 six sense fingers)
+                                   │ vbn, vtrimn, vtrimp                                 │ sense, vcm_s
+                                   └────────────── angle_lock ◄──────────────────────────┘
+                                                   ▲       ▲
+                                          code2..code0     bb_p, bb_n
 
 Pins
 ----
@@ -48,10 +52,12 @@ Pins
    * - bb_p, bb_n
      - input
      - baseband at vcm ± 100 mV peak, 10 MHz, from 50 Ω each; vcm is 0.85 to 0.95 V and is the
-       core's only other source of charge
+       core's only other source of charge; 300 Ω of rppd from each pin to vcm_s, the source of
+       the sense fingers (600 Ω between the pins)
    * - code2, code1, code0
      - input
-     - static CMOS levels (vss or vdd), code 7 the best code; each drives one gate of the code bias
+     - static CMOS levels (vss or vdd), code 7 the best code; they select the conduction that the
+       loop locks (a sink leg and a preset of the starving bias in angle_lock)
    * - out_p, out_n
      - output
      - differential RF output into the PA-driver input (8 nH, 545 fF in all, 969 Ω, Q of 8)
@@ -119,80 +125,92 @@ mismatch.
      - source, run
    * - sideband gain at 2.41 GHz, code 7 (sideband)
      - at least -18 dB
-     - -11.51 dB
-     - -10.10 dB
-     - -9.20 dB
+     - -11.03 dB
+     - -9.83 dB
+     - -9.60 dB
      - transistors, CI run
    * - main function at tt: the same sideband gain at the typical corner (sideband)
      - at least -18 dB
      -
-     - -10.10 dB
+     - -9.83 dB
      -
      - transistors, CI run
    * - lower sideband at 2.39 GHz (sideband)
      - reported
      -
-     - -10.14 dB
+     - -9.87 dB
      -
      - transistors, CI run
    * - power, vdd and baseband pins, code 7 (sideband)
      - at most 5 mW at tt
-     - 1.85 mW
-     - 2.58 mW
-     - 3.50 mW
+     - 1.95 mW
+     - 2.73 mW
+     - 3.77 mW
      - transistors, CI run
    * - cg3 span, code 7 over code 0 (codes)
      - at least 12 dB
-     - **2.14 dB**
-     - **6.73 dB**
-     - **11.12 dB**
-     - transistors, CI run; open
+     - 12.76 dB
+     - 14.47 dB
+     - 14.04 dB
+     - transistors, CI run
    * - smallest cg3 step between codes (codes)
      - at least 0 dB
-     - 0.03 dB
-     - 0.38 dB
-     - 0.53 dB
+     - 0.80 dB
+     - 1.40 dB
+     - 1.40 dB
      - transistors, CI run
    * - best-code conduction (codes)
      - at most 1/6 at ss
-     - 0.057
-     - 0.084
-     - 0.132
+     - 0.082
+     - 0.085
+     - 0.086
      - transistors, CI run
+   * - code-0 conduction, locked (codes)
+     - 0.004 to 0.0065 (loop budget)
+     - 0.0047
+     - 0.0047
+     - 0.0058
+     - transistors, CI run
+   * - bench over sensed conduction at code 0 (codes)
+     - ±10 % over the corners (loop budget)
+     - 0.66
+     - 0.84
+     - 0.84
+     - transistors, CI run; spread about ±12 %, open
    * - model against transistors, largest over the codes (codes)
      - at most 1 dB
-     - 0.46 dB
-     - 0.46 dB
-     - 0.62 dB
+     - 0.60 dB
+     - 0.67 dB
+     - 0.72 dB
      - model and transistors, CI run
    * - carrier at 3fLO, baseband at vcm (balance)
      - at most -30 dBc
-     - -60.7 dBc
-     - -42.7 dBc
-     - -34.6 dBc
+     - -53.8 dBc
+     - -38.1 dBc
+     - -33.1 dBc
      - transistors, CI run, 20 samples
    * - carrier stretch goal (balance)
      - at most -40 dBc
      -
      -
-     - **-34.6 dBc**
+     - **-33.1 dBc**
      - transistors, CI run; missed
    * - 2fLO over 3fLO, 200 mV DC input (balance)
      - at most -35 dB
-     - -56.3 dB
-     - -46.0 dB
-     - -39.1 dB
-     - transistors, CI run, 20 samples
+     - -49.9 dB
+     - -43.8 dB
+     - **-34.65 dB**
+     - transistors, CI run, 20 samples; open
    * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
-     - -43.8 dBc
-     - -38.6 dBc
-     - -31.2 dBc
+     - -42.8 dBc
+     - -38.3 dBc
+     - -31.3 dBc
      - transistors, CI run
    * - start-up from a 10 ns and a 100 ns ramp on the vdd pin, through the filter, the worse
        ramp (startup)
      - at most 50 ns
-     - 15.1 ns
+     - 13.8 ns
      - 17.6 ns
      - 23.9 ns
      - transistors, CI run
@@ -204,18 +222,19 @@ mismatch.
      - transistors, CI run
    * - output noise density at 2.41 GHz, code 7 (codes)
      - reported
-     - 2.76 nV/√Hz
+     - 2.72 nV/√Hz
      - 3.28 nV/√Hz
-     - 3.66 nV/√Hz
+     - 3.75 nV/√Hz
      - .noise estimate of the extracted core, CI run
 
-The cg3 span misses its row at every corner and stays listed in ``signoff/pending``, for the
-reasons in the note "Code 0 does not track the switch turn-on over temperature". The carrier
-row is met by all 20 samples (-34.6 dBc worst). The new power-up bypass stands ahead of the
-blocks in the netlist, so every sample drew its mismatch afresh once more; the draw before it
-read -29.6 dBc on one sample, and the row still rests on the tail of its distribution until the
-core switches are resized for it (review row L6). The carrier misses its stretch goal, which is
-reported and not bound; the note "The carrier comes from the core switches" gives the reason.
+The cg3 span is met at every corner now that the conduction is locked (see "Conduction loop"
+below). angle_lock's devices stand ahead of the blocks in the netlist, so every mismatch sample
+drew afresh once more. The carrier row is met by all 20 samples (-33.1 dBc worst). The 2fLO row
+misses on one sample (-34.65 dB), and the A/B offset (-10.2 to 19.6 ps) and width difference
+(-14.6 to 29.6 ps) spread about twice as far as before the loop, which points at the short trim
+devices of the lines; it is listed in ``signoff/pending``. The carrier misses its stretch goal,
+which is reported and not bound; the note "The carrier comes from the core switches" gives the
+reason.
 
 Per corner
 ----------
@@ -230,53 +249,125 @@ Per corner
      - ss_cold
      - ff_cold
    * - sideband gain, code 7
-     - -10.10 dB
-     - -10.41 dB
-     - -9.20 dB
-     - -11.51 dB
+     - -9.83 dB
+     - -11.03 dB
+     - -9.75 dB
+     - -9.60 dB
    * - power, code 7, LO running
-     - 2.58 mW
-     - 1.85 mW
-     - 1.91 mW
-     - 3.50 mW
-   * - supply current, LO stopped
+     - 2.73 mW
+     - 1.95 mW
+     - 1.97 mW
+     - 3.77 mW
+   * - supply current, LO stopped (before the loop)
      - 708 µA
      - 355 µA
      - 261 µA
      - 1360 µA
    * - cg3, code 0 and code 7
-     - -16.88, -10.15 dB
-     - -12.63, -10.48 dB
-     - -12.30, -9.31 dB
-     - -22.63, -11.52 dB
+     - -24.35, -9.88 dB
+     - -24.72, -11.11 dB
+     - -22.57, -9.81 dB
+     - -23.68, -9.64 dB
    * - conduction, code 0 and code 7
-     - 0.019, 0.084
-     - 0.045, 0.130
-     - 0.045, 0.132
-     - 0.0064, 0.057
+     - 0.0047, 0.085
+     - 0.0052, 0.082
+     - 0.0058, 0.083
+     - 0.0049, 0.086
+   * - sensed conduction, code 0 and code 7
+     - 0.0039, 0.084
+     - 0.0039, 0.080
+     - 0.0038, 0.081
+     - 0.0040, 0.085
    * - model less transistors, worst code
-     - -0.46 dB
-     - -0.50 dB
-     - -0.62 dB
-     - -0.46 dB
+     - -0.67 dB
+     - -0.60 dB
+     - -0.67 dB
+     - -0.72 dB
    * - fLO + fBB and fLO - fBB, below the sideband
      - 24.4, 24.8 dB
-     - 23.0, 23.3 dB
-     - 22.9, 23.2 dB
-     - 23.3, 23.7 dB
+     - 24.9, 25.2 dB
+     - 24.6, 24.9 dB
+     - 23.1, 23.4 dB
    * - output noise density, code 7
      - 3.28 nV/√Hz
-     - 3.66 nV/√Hz
-     - 2.81 nV/√Hz
-     - 2.76 nV/√Hz
+     - 3.75 nV/√Hz
+     - 2.86 nV/√Hz
+     - 2.72 nV/√Hz
 
 The power and gain come from the sideband bench, the cg3, conduction, model and noise figures
 from the codes bench, all in the CI run. The current with the LO stopped comes from the standby
 bench (``signoff sim signoff/upmix.toml standby``, a 300 ns transient of the whole circuit with
-code 7 and the baseband at vcm), run outside CI on the same commit. The comparator of the
+code 7 and the baseband at vcm), run outside CI on commit f388c4f, before the loop; it was not
+rerun with angle_lock. The comparator of the
 power-up bypass takes 42 to 73 µA of it. With the LO stopped the
 self-biased input inverters and the chains behind them sit near their trip points and conduct,
 and there is no power-down input, so the supply must be switched off to save that current.
+
+Conduction loop
+---------------
+
+angle_lock locks the conduction of the switches. Three sense fingers on each switch gate, each
+a core switch finger, drain from vcm_s into one sense node, and a reference finger held on drains
+into a node that an amplifier holds at the sense voltage, so both see the same drop (about
+40 mV). The code selects one of eight sink legs of 2, 3, 5, 7, 12, 18, 28 and 45 units against
+the 83 of the reference sink, so the loop holds the sensed conduction of the six fingers at 2/83/6
+to 45/83/6 of a period, in steps of 1.56. The sense node integrates the sense current less the
+sink on 2 pF, and a preamplifier and a transconductor turn its distance from a drop reference
+into the trim currents of devices beside every starving device of both lines. The code also
+selects a preset of the starving bias, on the conducting side at every corner, and the
+transconductor's tail follows that preset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - figure (lock bench, CI run)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - code 0 locked from rest, LO arriving at 20 ns
+     - 0.0047
+     - 0.0052
+     - 0.0056
+     - 0.0049
+   * - code 7 after a step from code 0
+     - 0.085
+     - 0.082
+     - 0.083
+     - 0.086
+   * - time to 1 % after the step 0 to 7 (at most 80 ns)
+     - 34.2 ns
+     - 27.6 ns
+     - 33.3 ns
+     - 30.3 ns
+   * - time to 1 % after the step 7 to 0 (at most 80 ns)
+     - **not locked by 100 ns**
+     - **not locked by 100 ns**
+     - **not locked by 100 ns**
+     - 50.3 ns
+   * - overshoot after the step 0 to 7 (at most 10 %)
+     - 3.9 %
+     - **25.7 %**
+     - **49.2 %**
+     - **16.5 %**
+   * - sense current at code 0 (at least 0.5 µA)
+     - 1.08 µA
+     - 1.23 µA
+     - 0.90 µA
+     - 1.87 µA
+   * - lock after a 10 ns and a 100 ns ramp of the vdd pin (startup bench, budget 45 ns)
+     - **85, 72.5 ns**
+     - **not locked by 140 ns, 103.8 ns**
+     - **105, 75 ns**
+     - **46.3**, 41.3 ns
+
+The loop locks every code at every corner, but its large-signal steps are slow. After a step
+down to code 0 the sense node rises on the code-7 current before the trims respond, the lines
+overshoot into a dead code, and a dead code-0 line recovers only on its 1 µA sink. The codes
+bench therefore holds code 0 for 130 ns from the operating point and every later code for 90 ns
+before its window. The rows that miss are listed in ``signoff/pending``, and the note "The
+conduction loop: what failed on the way to angle_lock" gives the design steps.
 
 Codes
 -----
@@ -286,7 +377,7 @@ Codes
 cg3 against code at every corner, transistors (circles) and model (crosses), and the effective
 conduction of each code (``make plots`` from the CI run). The model solves the core as a
 nonlinear periodic circuit from the gate waveforms of the codes transient and from device
-tables, gate charge and output capacitance taken at the same corner, and reads 0.2 to 0.6 dB
+tables, gate charge and output capacitance taken at the same corner, and reads 0.0 to 0.7 dB
 below the transistors at every code and corner. The record "cg3 and the sideband gain against
 code" (``make records``) lists every point.
 
@@ -336,8 +427,8 @@ powers by the best code's conduction (the switches conduct for 2·D of a period)
 Supply ripple
 -------------
 
-A 10 mV, 35 MHz tone on vdd gives a spur of -31.2 dBc at ss_cold and lower elsewhere (ripple
-bench, CI run, measured from 150 ns on, once vdd_f has settled). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
+A 10 mV, 35 MHz tone on vdd gives a spur of -31.3 dBc at ss_cold and lower elsewhere (ripple
+bench, CI run, measured from 150 ns on, once vdd_f has settled and the loop has locked). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
 model's record "Ripple spur against frequency" (``make records``, table and plot) moves the
 pulse edges as they moved in the CI run's ripple waveforms and refers them to other frequencies
 through that pole. It puts a 10 mV tone at 1 MHz at -18.4 to -30.4 dBc over the corners, and with
@@ -374,19 +465,19 @@ In operation its gate sits at vdd (ripple bench, CI run: at most 0.16 mV below t
    * - 10 ns ramp (startup bench, CI run)
      - 17.6 ns
      - 23.9 ns
-     - 23.9 ns
+     - 22.7 ns
      - 13.8 ns
    * - 100 ns ramp (startup bench, CI run)
-     - 11.3 ns
+     - 12.6 ns
      - 10.1 ns
      - 10.2 ns
-     - 15.1 ns
-   * - 1 µs ramp (outside CI, scratch copy of the deck)
+     - 12.6 ns
+   * - 1 µs ramp (outside CI, scratch copy of the deck, before the loop)
      - at the ramp's end
      -
      - 1.4 ns
      -
-   * - after a drop of the pin to 0.6 V and back within 50 ns (outside CI)
+   * - after a drop of the pin to 0.6 V and back within 50 ns (outside CI, before the loop)
      - 15.1 ns
      -
      - 17.7 ns
@@ -403,16 +494,19 @@ Layout
 
 .. image:: mixer_core_layout.png
 
-mixer_core is drawn by ``layout/mixer_core.tcl`` and takes 28.6 µm by 33.8 µm (966.68 µm²).
-It passes DRC and LVS in the CI run (``signoff run signoff/mixer_core.toml``), its switch gates
-fall in 23.1 ps at tt and 32.7 ps at ss_cold, and both coupling terms of the crossed A/B wiring
-read 0 fF. The other blocks are not drawn.
+mixer_core is drawn by ``layout/mixer_core.tcl`` and takes 28.6 µm by 43.0 µm (1229.8 µm²) with
+its six sense fingers, which sit on the axis between out_p and out_n like the NAND2s. It passes
+DRC and LVS in the CI run (``signoff run signoff/mixer_core.toml``), its switch gates fall in
+24.0 ps at tt and 33.8 ps at ss_cold (at most 35 ps), both coupling terms of the crossed A/B
+wiring read 0 fF, and the sense nodes couple 0 fF to out_p and out_n. The other blocks are not
+drawn.
 
 Open items
 ----------
 
-``signoff/pending`` holds every figure not met: the cg3 span at every corner, and the LO duty
-at the sf and fs crossings (49.06 % and 50.86 % against 50 ± 0.25 %, which moves the A/B offset
-by about 13 ps and leaves lo2 at -36.2 dB at sf). It also lists the conduction loop and the
-parts that wait for it, and the ripple path's sensitivity of 0.30 ps/mV at ss_cold against its
-0.19 ps/mV budget.
+``signoff/pending`` holds every figure not met: the LO duty at the sf and fs crossings (49.06 %
+and 50.86 % against 50 ± 0.25 %), the 2fLO row on one mismatch sample, the loop's lock time
+after a step down and its overshoot after a step up, the loop's lock after the supply ramp, the
+twin sense fingers of the plan (not built), the loop's ripple and power (not measured), the
+crossings for the locked circuit (not run), the CI time, and the ripple path's sensitivity of
+0.33 ps/mV at ss_cold against its 0.19 ps/mV budget.

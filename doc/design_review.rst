@@ -34,9 +34,9 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        a kit rppd resistor, together with a threshold-referenced rppd loop that partly
        offsets the slow corners.
      - Runs now: the codes bench at every corner prints ``duty_best`` and the effective
-       conduction of every code. Since the pulses are cut at the switch gates it reads 0.084
-       at tt, 0.130 at ss_hot and 0.132 at ss_cold in the CI run (extracted mixer_core), so the
-       row is met.
+       conduction of every code. With the conduction locked it reads 0.085 at tt, 0.082 at
+       ss_hot, 0.083 at ss_cold and 0.086 at ff_cold in the CI run of commit 8d71218 (extracted
+       mixer_core), so the row is met with a wide margin.
    * - R3
      - Seven CMOS stages on a rippled supply move the pulses by 0.55 to 0.73 ps/mV, so a
        10 mV ripple gives spurs of -27.6 to -25.2 dBc against -30 dBc.
@@ -44,8 +44,9 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
      - The whole LO chain runs from vdd_f, an RC-filtered copy of vdd (kit rppd of 29.5 ohm,
        1.2 nF of MOS decoupling, RC of 36 ns, drop near 30 mV at tt). The first filter
        (RC of 14.6 ns) left -25.9 dBc at ss_cold.
-     - Runs now: the ripple bench at every corner prints ``spur_dbc`` (-31.2 dBc at ss_cold,
-       the worst) and the LO path's ``path_ps_per_mv`` at the vdd pin (0.20 at ss_cold).
+     - Runs now: the ripple bench at every corner prints ``spur_dbc`` (-31.3 dBc at ss_cold,
+       the worst, CI run of commit 8d71218) and the LO path's ``path_ps_per_mv`` at the vdd pin
+       (0.33 at ss_cold, against the 0.19 budget, open in ``signoff/pending``).
    * - R4
      - The code-0 pulse never reaches the rail, so a width-and-edge model misses the
        transistors by 15 to 25 dB and the span rests on feed-through.
@@ -358,8 +359,10 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        about 1 dB of settling.
      - serious
      - The ripple bench runs 350 ns and measures over 150 to 350 ns, and prints both spur bins.
-     - Runs now: the ripple bench at every corner. The same deck with no ripple reads the spur
-       bins at or below -77.1 dBc at every corner (note "Ripple spur from a settled supply").
+     - Runs now: the ripple bench at every corner, with the loop closed since commit 8d71218
+       (-38.3 to -31.3 dBc). The same deck with no ripple read the spur bins at or below
+       -77.1 dBc at every corner before the loop (note "Ripple spur from a settled supply"); it
+       was not rerun with the loop.
    * - L4
      - The top step is 0.027 dB at ss_cold (code 6 to 7), and the model reads it as -0.009 dB,
        so the monotonic row can flip on any small change.
@@ -434,9 +437,9 @@ The circuit with the first power-up bypass was read with its clean-clone CI run,
 first conduction loop did not settle", and runs outside CI (``make setup`` under the machine's
 system Python, and the startup deck with slower ramps). A second reading, with short kit runs
 and a behavioural model of the loop built on the first cut's table of conduction against
-current, added G1 to G4. F1 to F5 and G1 to G4 belong to the conduction loop, which is not in
-the circuit yet, so they stay open with it in ``signoff/pending`` (row conduction_loop). F6 and
-F7 are closed.
+current, added G1 to G4. F1 to F5 and G1 to G4 belong to the conduction loop, which is now in
+the circuit (angle_lock); their last column gives the CI run of commit 8d71218 that covers them
+and what stays open in ``signoff/pending``. F6 and F7 are closed.
 
 .. list-table::
    :header-rows: 1
@@ -455,7 +458,8 @@ F7 are closed.
      - Three or four core fingers per gate at a 19 to 30 mV drop, at least 0.5 µA at code 0
        at every corner, adding at most a quarter to the switch gate's capacitance. The
        integrating capacitor is not the sense node.
-     - Not built yet. The lock bench is to print the sense current at code 0 per corner.
+     - Runs now: three fingers per gate at a drop of about 40 mV. The lock bench reads the sense
+       current at code 0 as 1.08, 1.23, 0.90 and 1.87 µA at tt, ss_hot, ss_cold and ff_cold.
    * - F2
      - The sense drain read the conduction 1.7 times high. The gate's edges couple charge onto
        a drain on 0.8 pF, which sat about 3 mV off during each pulse, so code 7 locked at
@@ -463,27 +467,42 @@ F7 are closed.
      - serious
      - Sensed against bench conduction within ±10 % at each code over the corners, with the
        targets read on the sensed figure. G1 gives the way to hold the drain.
-     - Not built yet. The codes bench is to print sensed and bench conduction per code.
+     - Runs now: the codes bench prints both per code. The sense node is the loop's 2 pF
+       integrator and the reference drain follows it, so a kick moves both drops alike. Bench
+       over sensed conduction reads 0.66 to 0.84 at code 0 and 0.97 to 0.99 at code 7 over the
+       corners, a spread of about ±12 % at code 0 (open, ``signoff/pending`` sense_twins).
    * - F3
      - The error current scales 20 to 1 from code 7 to code 0 and the plant's slope 4 to 1,
        so a fixed integrator relaxes at code 0 or slews at code 7.
      - serious
      - The code's decoder scales the error into the integrator, so the crossover spreads at
        most 2 to 1 over codes and corners.
-     - Not built yet. The lock bench is to give step responses at codes 0, 3 and 7.
+     - Runs now: the transconductor's tail follows the code's preset, and the sense node is
+       1.2 pF smaller than the first cut's plan. The lock bench gives the steps 0 to 7 and 7 to 0
+       at every corner: 27.6 to 34.2 ns up, but the step down is not locked within 100 ns except
+       at ff_cold (open, lock_time_down), and the step up overshoots 16 to 49 % away from tt
+       (open, lock_overshoot).
    * - F4
      - A ±20 % trim cannot reach code 0, which needs 42 µA (ss_cold) to 102 µA (ff_cold) of
        starving current with the first cut's lines.
      - serious
      - A per-code preset with a trim of ×0.8 to ×3, the trim device conducting over all of it.
-     - Not built yet. The lock bench is to print the trim position per code and corner.
+     - Runs now: trims beside all three starving devices of each line (two NMOS, one PMOS), and
+       the lock bench prints vtrimn per hold (0.60 to 0.76 V, inside the transconductor's range
+       at every corner). A preset of 45 µA was a dead line at ss_cold (note "The conduction
+       loop: what failed on the way to angle_lock"), so every preset now sits on the conducting
+       side.
    * - F5
      - At the operating point the LO is at rest, the sense carries nothing and the integrator
        rails. The first cut was still 0.2 V short after 200 ns.
      - serious
      - The integrator clamped inside its trim range at rest, code 7 locked within 1 % by
        45 ns from the operating point and every code within 80 ns after a code change.
-     - Not built yet. The lock bench and the startup bench's lock time wait for the loop.
+     - Runs now: a comparator clamp holds the sense node 80 mV below vcm_s at rest, and an
+       overrange clamp keeps it 10 mV below vcm_s. Code 7 is not yet locked by 45 ns from the
+       operating point: the startup bench reads 46 to 105 ns after a 10 ns ramp and the lock
+       bench leaves code 0 still moving 110 ns after the LO arrives at tt and ss_cold (open,
+       startup_lock_time and lock_time_down).
    * - F6
      - ``make setup`` stopped on a machine whose python3 is the system's own, because pip
        refuses to install into an externally managed environment (PEP 668).
@@ -520,8 +539,10 @@ F7 are closed.
      - A twin finger on the same gate sourcing the drop the other way, the loop integrating
        the difference, so the coupled charge cancels to first order and each sense node stays
        under about 0.5 pF.
-     - Not built yet. The lock bench is to print the drain excursion and time to 1 % at
-       ss_hot, code 0.
+     - Not built as planned: no twins. The sense node is the integrator (2 pF) and the
+       reference drain follows it through an amplifier, so the drop needs no holding. The lock
+       bench reads the sense node's swing at code 0 as 1.6 to 2.9 mV over the corners, and the
+       sensed-to-bench spread is the one of F2 (open, sense_twins).
    * - G2
      - The phase budget left out the starving-bias node (τ = 0.6 to 1.7 ns), which caps the
        crossover at 29 to 38 MHz and leaves code 0 settling 49 to 69 ns after a step from
@@ -529,19 +550,23 @@ F7 are closed.
      - serious
      - Every node from the integrator to the delay stages in the phase budget, and a trim
        path with τ ≤ 0.25 ns. The loop's power budget rises to 0.6 mW for it.
-     - Not built yet. The lock bench is to give step responses at ss_hot and ff_cold, and the
-       ripple bench to run with the loop closed.
+     - Runs now: the trims reach the lines through small diodes on 0.25 pF (about 0.5 ns);
+       the common bias carries only the preset. The ripple bench runs with the loop closed
+       (-31.3 dBc at ss_cold). Resizing the trims for matching (16u/0.5u) made the loop ring at
+       ss_cold (scratch), so the short trims stay, and they are the likely cause of the wider
+       A/B spread of the 2fLO row (open, ``signoff/pending`` lo2).
    * - G3
      - A preset at the geometric centre of code 0's range is a dead line at the slow corners,
        so a step to code 0 starts with the error stuck at the target and the loop slews.
      - moderate
      - Each code's preset on the conducting side at every corner (code 0 near 40 µA), the trim
        reaching up to ×3.
-     - Not built yet. The codes bench is to step 7 to 0 and 0 to 7 at ss_cold and ff_cold.
+     - Runs now: the lock bench steps 0 to 7 and 7 to 0 at every corner, and the codes bench
+       steps up through every code; every code locks on its conducting side.
    * - G4
      - vcm_s sags 4 to 8 mV during the code-7 sense pulses, so code 7 reads 8 % (ss) to 17 %
        (ff_cold) low.
      - moderate
      - At least 20 pF of MIM on vcm_s, unless the twins of G1 hold it within 1 mV.
-     - Not built yet. The codes bench is to compare sensed and bench conduction at code 7,
-       ff_cold against ss_cold.
+     - Runs now: vcm_s carries 20 pF of MIM from 300 Ω per pin. At code 7 the bench over sensed
+       conduction reads 0.98 at both ss_cold and ff_cold (codes bench).

@@ -352,6 +352,20 @@ def test_a_hold_that_never_settles_gives_no_lock_time(tmp_path, capsys, conducti
     assert "lock_time_ns_step07 =" in printed and "conduction_0_return =" in printed
 
 
+def stuck(time):
+    return np.full_like(time, 0.48) * (time >= 20e-9)
+
+
+def test_a_loop_that_never_steps_keeps_its_conduction(tmp_path, capsys):
+    write_lock_run(tmp_path, stuck)
+    measure.lock(tmp_path)
+    printed = capsys.readouterr().out
+    assert "step07 ga_n: no step to take an overshoot from" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["conduction_7"]) == pytest.approx(0.48, rel=0.02)
+    assert "lock_time_ns_step07" not in figures and "overshoot_pct_step07" not in figures
+
+
 def test_lock_command_fails_on_a_missing_column(tmp_path):
     write_lock_run(tmp_path, first_order, columns=["v(xdut.xcore.ga_n)", "v(xdut.xcore.gb_n)", "v(xdut.sense)", "i_ref", "i_sink"])
     with pytest.raises(SystemExit) as stop:

@@ -330,7 +330,7 @@ def overshoot(shares, final, initial):
     """Largest excursion past the final value after the first period that reaches it, over the step."""
     step = final - initial
     if not abs(step) > LOCK_TOLERANCE * final:
-        raise ToneError(f"no step to take an overshoot from ({initial:.4g} to {final:.4g})")
+        raise Unlocked(f"no step to take an overshoot from ({initial:.4g} to {final:.4g})")
     past = (shares - final) / step
     return max(past[np.argmax(past >= 0):].max(), 0.0)
 

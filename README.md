@@ -77,65 +77,75 @@ angle_gen.
 ## Results
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
-makes (`.ci/run` with an empty HOME and the system directories alone on PATH, 23 December 2026,
-commit f388c4f, which made the power-up bypass of the vdd_f filter follow the drop across the
-filter and ran the startup bench at a 10 ns and a 100 ns ramp). The bypass's comparator adds
-42 to 73 µA, which moves the power and the gain figures slightly, and its devices stand ahead of
-the blocks in the netlist, so the balance rows' mismatch samples were drawn afresh.
-powerup_bypass, lo_input, angle_gen and the driver are simulated from their schematics (xschem
-leaves netlisted by `make`, kit models, estimated loads for the routing that is not drawn). mixer_core is the extracted layout (capacitance only), so every figure marked
-"ext" holds the drawn core. The balance rows are the worst of 20 fixed-seed mismatch samples at
-tt.
+makes (`.ci/run` with an empty HOME and the machine's usual PATH, 24 December 2026, commit
+8d71218, the first with the conduction loop). powerup_bypass, lo_input, angle_gen, angle_lock
+and the driver are simulated from their schematics (xschem leaves netlisted by `make`, kit
+models, estimated loads for the routing that is not drawn). mixer_core is the extracted layout
+(capacitance only), so every figure marked "ext" holds the drawn core with its sense fingers.
+The balance rows are the worst of 20 fixed-seed mismatch samples at tt; angle_lock's devices
+stand ahead of the blocks in the netlist, so the samples were drawn afresh once more. The second
+clean-clone run of the same circuit (commit of the pending list and the faults' rows, README "Run
+cost") gave the same figures.
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -10.10 dB | -10.41 dB | -9.20 dB | -11.51 dB |
-| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.58 mW | | | |
-| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | **6.73 dB** | **2.14 dB** | **2.99 dB** | **11.12 dB** |
-| smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 0.38 dB | 0.06 dB | 0.03 dB | 0.53 dB |
-| code-0 and best-code conduction (codes.duty_0, duty_best), ext | best code at most 1/6 at ss | 0.019, 0.084 | 0.045, 0.130 | 0.045, 0.132 | 0.0064, 0.057 |
-| A/B width at code 7 (codes.width_a_ps_7, width_b_ps_7), ext | budget 1 ps apart | 157.7, 158.0 ps | 236.4, 236.6 ps | 239.7, 239.7 ps | 110.0, 110.3 ps |
-| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -34.6 dBc | | | |
-| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -39.1 dB | | | |
-| A/B offset and width difference over 20 samples (balance), ext | | -7.8 to 13.7 ps, -7.1 to 13.3 ps | | | |
-| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -32.6 dBc | -31.2 dBc | -43.8 dBc |
-| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.120 | **0.236** | **0.300** | 0.071 |
-| start-up from a ramp on the vdd pin through the filter, worse of 10 ns and 100 ns (startup.startup_ns), ext | at most 50 ns | 17.6 ns | 23.9 ns | 23.9 ns | 15.1 ns |
-| start-up after a 10 ns and after a 100 ns ramp (startup.startup_10_ns, startup_100_ns), ext | budget 45 ns | 17.6, 11.3 ns | 23.9, 10.1 ns | 23.9, 10.2 ns | 13.8, 15.1 ns |
+| conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -9.83 dB | -11.03 dB | -9.75 dB | -9.60 dB |
+| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.73 mW | 1.95 mW | 1.97 mW | 3.77 mW |
+| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | 14.47 dB | 13.62 dB | 12.76 dB | 14.04 dB |
+| smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 1.40 dB | 0.80 dB | 1.30 dB | 1.30 dB |
+| locked conduction of code 0 and code 7 (codes.duty_0, duty_best), ext | best code at most 1/6 | 0.0047, 0.085 | 0.0052, 0.082 | 0.0058, 0.083 | 0.0049, 0.086 |
+| bench over sensed conduction at code 0 and 7 (codes.sensed_ratio), ext | budget ±10 % over the corners | 0.84, 0.99 | 0.75, 0.97 | **0.66**, 0.98 | 0.80, 0.98 |
+| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -33.1 dBc | | | |
+| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | **-34.65 dB** | | | |
+| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.3 dBc | -33.0 dBc | -31.3 dBc | -42.8 dBc |
+| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.131 | **0.261** | **0.333** | 0.076 |
+| start-up from a ramp on the vdd pin through the filter, worse of 10 ns and 100 ns (startup.startup_ns), ext | at most 50 ns | 17.6 ns | 23.9 ns | 22.7 ns | 13.8 ns |
+| loop lock after the 10 ns and the 100 ns ramp (startup.lock_10_ns, lock_100_ns), ext | budget 45 ns | **85, 72.5 ns** | **not locked by 140 ns, 103.8 ns** | **105, 75 ns** | **46.3**, 41.3 ns |
+| code 0 locked from rest, code 7 after a step (lock.conduction_0, conduction_7), ext | 0.004 to 0.0065, 0.075 to 0.095 | 0.0047, 0.085 | 0.0052, 0.082 | 0.0056, 0.083 | 0.0049, 0.086 |
+| lock time after a step 0 to 7 and 7 to 0 (lock.lock_time_ns_step07, step70), ext | at most 80 ns | 34.2 ns, **not locked** | 27.6 ns, **not locked** | 33.3 ns, **not locked** | 30.3 ns, 50.3 ns |
+| overshoot after the step 0 to 7 (lock.overshoot_pct_step07), ext | at most 10 % | 3.9 % | **25.7 %** | **49.2 %** | **16.5 %** |
+| sense current at code 0 (lock.sense_current_ua_0), ext | budget at least 0.5 µA | 1.08 µA | 1.23 µA | 0.90 µA | 1.87 µA |
 | settled LO duty (startup.settled_duty_pct), ext | budget 50 ± 0.25 % | 49.89 % | 50.11 % | 50.17 % | 49.79 % |
 | lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
-| model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.46 dB | 0.50 dB | 0.62 dB | 0.46 dB |
-| output noise density at 2.41 GHz, code 7 (codes.noise_nv_rthz), .noise estimate, ext | reported | 3.28 nV/√Hz | 3.66 nV/√Hz | 2.81 nV/√Hz | 2.76 nV/√Hz |
-| power, code 7 (sideband.power_mw), ext | reported off tt | 2.58 mW | 1.85 mW | 1.91 mW | 3.50 mW |
-| supply current with the LO stopped (standby.standby_ua), ext, outside CI | reported | 708 µA | 355 µA | 261 µA | 1360 µA |
+| model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.67 dB | 0.60 dB | 0.67 dB | 0.72 dB |
 
-Bold figures miss their row or budget. The drawn core alone (`signoff run signoff/mixer_core.toml`, same
-CI run) passes DRC and LVS, its switch gates fall in 23.1 ps at tt, 32.7 ps at ss_cold and
-16.3 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at most 0.3 fF),
-and it takes 28.6 µm by 33.8 µm (967 µm²). All three planted faults are caught in that run: the
-driver's tdn chain fed from lo_cdn fails duty_best, the four-unit code leg on code1 fails
-cg3_monotonic (-6.7 dB from code 3 to code 4), and the B switch gates strapped to ga_n in the
-layout script fail LVS.
+Bold figures miss their row or budget. The lock rows (lock_code0, lock_code7, lock_time_up,
+lock_time_down, lock_overshoot, and the tt rows lock_code0_tt and lock_code7_tt that the planted
+faults aim at) are the loop's own, in `signoff/upmix.toml`, and are not part of the locked
+specification. The drawn core alone (`signoff run signoff/mixer_core.toml`, same CI run) passes
+DRC and LVS with its six sense fingers, its switch gates fall in 24.0 ps at tt, 33.8 ps at
+ss_cold and 16.9 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at
+most 0.3 fF), the sense nodes couple 0 fF to out_p and out_n, and it takes 28.6 µm by 43.0 µm
+(1230 µm²).
 
-Reported, not bound (same run): the lower sideband at 2.39 GHz is -10.14 dB at tt, the
-fLO ± fBB products sit 24.4 and 24.8 dB below the sideband at tt (23 dB at worst), and the carrier
-of the sine run reads -49.4 dBc at tt. The carrier stretch goal of -40 dBc is missed (-34.6 dBc
-worst sample). The carrier row is met by all 20 samples of this draw. The draw before it, with
-the first bypass's five devices ahead of the blocks, read -29.6 dBc on one sample, so the row
-still rests on the tail of its distribution (review row L6) until the core switches are resized
-for it. The standby row of the table comes from `signoff sim signoff/upmix.toml standby` (a
-300 ns transient with the LO stopped) on the same commit, 42 to 73 µA of it the bypass's
-comparator.
+The span now holds at every corner, because the conduction is locked, not set. The loop locks
+code 0 at 0.0047 to 0.0058 of a period and code 7 at 0.082 to 0.086, and every step between
+codes is at least 0.8 dB. What is still open in the loop is its large-signal behaviour: after a
+step from code 7 to code 0 the line overshoots into a dead code and a dead code-0 line recovers
+only on its 1 µA sink, so code 0 is still moving 100 ns after the step except at ff_cold, and the
+step up overshoots by 16 to 49 % away from tt. The start-up through the filter settles the LO in
+13.8 to 23.9 ns, but the loop takes 46 to 105 ns after the ramp. The 2fLO row misses on one of
+the 20 fresh mismatch samples (-34.65 dB, with an A/B offset of -10.2 ps and a width difference
+of 8.7 ps). Over the 20 samples the A/B offset spans -10.2 to 19.6 ps and the width difference
+-14.6 to 29.6 ps, about twice the spread before the loop, which points at the short trim devices
+beside the starving devices. Larger trims made the loop ring at ss_cold, so they wait for the
+loop to be retuned with them. The note "The conduction loop: what failed on
+the way to angle_lock" gives the design steps that failed, and `signoff/pending` lists every
+open item with its figure. The LO duty at the sf and fs crossings (49.06 % and 50.86 %) stays open
+after three attempts (note "LO duty follows the MOS skew"), and the crossings were not rerun for
+the locked circuit.
 
-The model reads 0.2 to 0.6 dB below the transistors at every code and corner. It solves the
+Reported, not bound (same run): the lower sideband at 2.39 GHz is -9.87 dB at tt, the fLO ± fBB
+products sit 23.1 to 25.2 dB below the sideband, and the carrier of the sine run reads -40.6 to
+-58.8 dBc. The carrier stretch goal of -40 dBc is missed (-33.1 dBc worst sample).
+
+The model reads 0.0 to 0.7 dB below the transistors at every code and corner. It solves the
 core as a nonlinear periodic circuit from the gate waveforms of the codes transient and from
 device tables, gate charge and output capacitance that the codes bench takes at the same corner
-(note "A linear switch model reads 1.5 dB low"). The gate waveforms come from the codes
-transient itself, and the path's supply sensitivity from the ripple bench's waveforms of the
-same run, so neither needs a second transient of the path. The datasheet (doc/datasheet.rst) gives every
-row with its source and run, and `make records` writes the model's longer records (cg3 and the
-products per code and corner, the ripple spur from 1 to 100 MHz, 2fLO against A/B timing) from
-the run folder into doc/records.
+(note "A linear switch model reads 1.5 dB low"). The gate waveforms still come from the codes
+transient itself; feeding the model from block runs comes next. The datasheet (doc/datasheet.rst)
+gives every row with its source and run, and `make records` writes the model's longer records
+from the run folder into doc/records.
 
 ![Output spectrum](doc/sideband_spectrum.png)
 
@@ -147,32 +157,17 @@ The three plots are made by `make plots` (`python3 -m upmix.plots build/signoff/
 from the same CI run. The codes plot shows the model's cg3 beside the transistors'.
 
 The power-up bypass (leaf powerup_bypass) puts an 800 µm PMOS across the filter resistor while
-the drop across the filter exceeds about 8 % of vdd (85 to 116 mV over the corners), and opens
-it once the drop falls below about 5 % (51 to 74 mV), both above the 31 to 40 mV that the
-chain's current puts across the filter (DC sweep of the block's schematic alone, scratch run,
-note "The power-up bypass fired only on a fast ramp"). The first bypass was timed by a
-differentiator from the vdd pin and did not fire on a 100 ns ramp (same note). The startup bench now runs both ramps, the row reads the worse, and the ripple bench
-prints the bypass gate's drop below the pin, at most 0.16 mV with 10 mV of ripple. A 1 µs ramp
-and a drop of the pin to 0.6 V and back within 50 ns were run outside CI at tt and ss_cold, and
-the LO settled at the ramp's end or within 1.4 ns of it, and within 15.1 and 17.7 ns of the
-return (note "Start-up through the vdd_f filter").
-
-The span is the one row of the transistors that stays open. Code 0 conducts too long wherever
-the switches turn on early (hot, and slow at 1.08 V), and a code 0 short enough for 12 dB at tt
-stops conducting at ff_cold and ss_cold. The note "Code 0 does not track the switch turn-on over
-temperature" gives the five attempts. The fix is a loop that locks the conduction of each code,
-sensed by a finger on each switch gate. It is not in the circuit yet, because its first cut did
-not settle and its sense drain read high (note "The first conduction loop did not settle").
-The LO duty at the sf and fs crossings (49.06 % and 50.86 %) also stays open after three
-attempts (note "LO duty follows the MOS skew"), and the crossings are in the note "Crossings".
-`signoff/pending` lists every open item with its figure.
+the drop across the filter exceeds about 8 % of vdd and opens it once the drop falls below about
+5 % (note "The power-up bypass fired only on a fast ramp"), and the ripple bench prints the
+bypass gate's drop below the pin, at most 0.16 mV with 10 mV of ripple.
 
 The core sweep (record "cg3 against conduction, mixer_core alone") steps the overlap of the
 extracted core alone and gives cg3 against conduction at the four corners, from which the
-targets of a conduction loop can be read. cg3 reaches -24 dB at 0.0062 to 0.0072 of a period and
-reads -25.0 to -26.0 dB at 0.005. A code is dead, and the codes bench takes no span or step from
-it, when its cg3 is below -40 dB. That floor is 13.8 dB above the largest cg3 that switches which
-never turn on give (ss_hot), and it is met at 0.00016 to 0.00040 of a period.
+loop's targets were read. cg3 reaches -24 dB at 0.0062 to 0.0072 of a period and reads -25.0 to
+-26.0 dB at 0.005. A code is dead, and the codes bench takes no span or step from it, when its
+cg3 is below -40 dB. That floor is 13.8 dB above the largest cg3 that switches which never turn
+on give (ss_hot), and it is met at 0.00016 to 0.00040 of a period. The sweep was run before the
+sense fingers were added to the core.
 
 ## Running it
 
@@ -230,7 +225,9 @@ mixer_core is drawn by `layout/mixer_core.tcl`, a Magic script that places the k
 generators and straight wires (`make layout` writes build/mixer_core.gds). The core is mirror
 symmetric about the axis between out_p and out_n. Each NAND2 sits on that axis and is symmetric
 about it, and NAND B is the vertical mirror of NAND A, so ga_n and gb_n each couple alike to both
-outputs. The switch fingers and the feet are interleaved in common-centroid rows with dummies at
+outputs. The three sense fingers of each gate sit on the axis too, between the switch row and
+their NAND2 (A) or between the feet and theirs (B), drawn like the switch fingers with a dummy at
+each end, with sense_a, sense_b and vcm_s routed away from the outputs. The switch fingers and the feet are interleaved in common-centroid rows with dummies at
 both ends. `signoff/mixer_core.toml` holds DRC, LVS and the core's own rows; every bench of
 `signoff/upmix.toml` simulates the extracted core. The note "Drawing mixer_core" gives the
 details. The picture is made by `make picture` (layout/render.py).

@@ -44,3 +44,10 @@ row stays open in signoff/pending.
 A fix needs the code-0 overlap to be measured against the switch itself: a replica that sees
 the real vcm and |Vtp| and is fast where the real switch is (attempt 3 failed on the detector's
 own delay), or a loop that trims the code-0 overlap to a target conduction of a replica switch.
+
+## What fixed it
+
+The conduction is now locked rather than set (leaf angle_lock, note "The conduction loop: what
+failed on the way to angle_lock"). In the CI run of commit 8d71218 code 0 locks at 0.0047,
+0.0052, 0.0058 and 0.0049 of a period at tt, ss_hot, ss_cold and ff_cold, and the span reads
+14.47, 13.62, 12.76 and 14.04 dB.

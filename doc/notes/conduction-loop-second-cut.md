@@ -80,9 +80,22 @@ vanishes, and the dead line held sense there for 90 ns (a second false lock). Fi
 and an overrange clamp, a comparator that pulls sense down hard once it rises past vhi (10 mV
 below vcm_s).
 
+## Larger trims made the loop ring
+
+The CI run of commit 8d71218 drew the 20 mismatch samples afresh, and the A/B offset (-10.2 to
+19.6 ps) and width difference (-14.6 to 29.6 ps) spread about twice as far as before the loop,
+with one sample at -34.65 dB of 2fLO against -35 dB. The short trim devices (4u/0.13u and
+8u/0.13u) carry much of the starving current at lock, and their current mismatch is several
+times the 0.7 % budget of a starving device. Trims of 16u/0.5u and 32u/0.5u (with their diodes
+scaled alike) put about four times the gate capacitance on the trim nodes, and the loop rang at
+ss_cold around codes 3 and 4 with the conduction swinging between 0.007 and 0.038 (scratch run of
+the code-step deck). The short trims stay until the loop is retuned around larger ones.
+
 ## Still open
 
 After a step from code 7 to code 0 the line overshoots into a dead code for 30 to 50 ns, because
 the sense node rises fast on the code-7 current before the trim responds, and a dead code-0 line
-recovers only on its 1 uA sink. Code 0 therefore locks 60 to 100 ns after the operating point at
-ss_cold and after a step from code 7, against the plan's 80 ns for any code change.
+recovers only on its 1 uA sink. In the CI run of commit 8d71218 the lock bench finds code 0 still
+moving 100 ns after that step at tt, ss_hot and ss_cold (50.3 ns at ff_cold), against 80 ns,
+and the step up overshoots by 25.7 % at ss_hot, 49.2 % at ss_cold and 16.5 % at ff_cold (3.9 %
+at tt). The loop locks 46 to 105 ns after a 10 ns supply ramp, against the 45 ns budget.

@@ -54,3 +54,8 @@ Every code conducts and every step is positive at all five crossings, so the cod
 first circuit lost at ss with bcs passives are back. The span misses 12 dB at every crossing,
 for the reason of the note "Code 0 does not track the switch turn-on over temperature": code 0
 is too wide wherever the switches turn on early. The span stays open in signoff/pending.
+
+## The locked circuit
+
+The codes, startup and lock benches were not run at these crossings for the circuit with the
+conduction loop (commit 8d71218 on). The item stays in `signoff/pending` (crossings_locked).
