@@ -83,9 +83,9 @@ and the driver are simulated from their schematics (xschem leaves netlisted by `
 models, estimated loads for the routing that is not drawn). mixer_core is the extracted layout
 (capacitance only), so every figure marked "ext" holds the drawn core with its sense fingers.
 The balance rows are the worst of 20 fixed-seed mismatch samples at tt; angle_lock's devices
-stand ahead of the blocks in the netlist, so the samples were drawn afresh once more. The second
-clean-clone run of the same circuit (commit of the pending list and the faults' rows, README "Run
-cost") gave the same figures.
+stand ahead of the blocks in the netlist, so the samples were drawn afresh once more. The clean-clone
+run of commit d499060, the same circuit with the faults aimed at tt rows of the lock bench, gave
+the same figures to the last digit.
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Bold figures miss their row or budget. The lock rows (lock_code0, lock_code7, lo
 lock_time_down, lock_overshoot, and the tt rows lock_code0_tt and lock_code7_tt that the planted
 faults aim at) are the loop's own, in `signoff/upmix.toml`, and are not part of the locked
 specification. The drawn core alone (`signoff run signoff/mixer_core.toml`, same CI run) passes
-DRC and LVS with its six sense fingers, its switch gates fall in 24.0 ps at tt, 33.8 ps at
+DRC and LVS with its six sense fingers (run of commit d499060), its switch gates fall in 24.0 ps at tt, 33.8 ps at
 ss_cold and 16.9 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at
 most 0.3 fF), the sense nodes couple 0 fF to out_p and out_n, and it takes 28.6 µm by 43.0 µm
 (1230 µm²).
@@ -236,21 +236,19 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-The CI run of commit f388c4f (`.ci/run` in a clean clone with an empty HOME and only the system
-directories on PATH, so with the system's Python 3.13, 8 cores) took 1695 s of wall time: 1327 s
-on the spec check of the whole circuit (the 20 balance samples and the four corners of every
-other bench, the startup bench now two runs of the whole circuit in one deck, to 150 ns and to
-240 ns, about 6 minutes of one core a corner), 306 s on the two planted circuit faults, and about
-60 s on the virtual environment, the unit tests, the layout and the drawn core's own sign-off.
-It ended SIGNOFF PASS for mixer_core and SIGNOFF OPEN for upmix, with only cg3_span open.
-A second clean-clone run, of commit d1cd4ad (documents only after f388c4f) with an empty HOME and
-the machine's usual PATH, gave the same figures to the last digit and the same verdicts in 1528 s
-(1157 s spec check, 313 s faults). The run of commit e2f3507 took 1393 s and that of commit
-9542195 986 s.
+CI does not fit in 30 minutes on 8 cores any more, and `signoff/pending` lists it (ci_time). The
+clean-clone run of commit d499060 (`.ci/run` with an empty HOME and the machine's usual PATH)
+spent 2388 s on the spec check of the whole circuit and 467 s on the two planted circuit faults,
+about 51 minutes in all; it stopped at the faults, because the tdn fault left the lock bench's
+post without a figure, which commit f9a4fc8 fixed. The run of commit 8d71218, the same circuit,
+took 2205 s on its spec check with two scratch simulations beside it. The run of commit f388c4f,
+before the loop, took 1695 s in all.
 
-The costly runs are the whole-circuit transients: about 4.5 minutes of one core for the codes
-bench at one corner (291 ns, plus the core tables and the model, about 3 s), and about 2.6
-minutes for each balance sample with the extracted core. `make records` takes about 15 s. The
+The loop costs time twice. angle_lock's 105 devices slow every whole-circuit transient by about
+half again (a balance sample takes 210 to 320 s of one core, against about 156 s before), and
+the codes bench holds each code for the loop (760 ns, 920 to 1205 s of one core a corner, against
+about 270 s). The lock bench adds 360 to 420 s a corner. Shortening the holds and the balance
+windows needs a loop that locks faster after a step down. `make records` takes about 15 s. The
 core sweep is not part of CI: its 137 steps take 25 to 30 minutes of one core a corner.
 
 ## Documents
