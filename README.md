@@ -240,7 +240,7 @@ CI does not fit in 30 minutes on 8 cores any more, and `signoff/pending` lists i
 clean-clone run of commit d499060 (`.ci/run` with an empty HOME and the machine's usual PATH)
 spent 2388 s on the spec check of the whole circuit and 467 s on the two planted circuit faults,
 about 51 minutes in all; it stopped at the faults, because the tdn fault left the lock bench's
-post without a figure, which commit f9a4fc8 fixed. The run of commit 8d71218, the same circuit,
+post without a figure, which commit f9a4fc8 fixed. The clean-clone run of commit f9a4fc8 was green in 3233 s (2570 s spec check, 555 s faults), SIGNOFF PASS for mixer_core and SIGNOFF OPEN for upmix with lo2, lock_time_down and lock_overshoot open, both planted circuit faults and the layout fault caught, and the same figures. The run of commit 8d71218, the same circuit,
 took 2205 s on its spec check with two scratch simulations beside it. The run of commit f388c4f,
 before the loop, took 1695 s in all.
 
