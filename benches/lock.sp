@@ -49,9 +49,12 @@ save v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense) v(xdut.vtrimn)
 save @n.xdut.xlock.xref.nsg13_lv_pmos[ids]
 save @n.xdut.xlock.xk0.nsg13_lv_nmos[ids] @n.xdut.xlock.xk1.nsg13_lv_nmos[ids] @n.xdut.xlock.xk2.nsg13_lv_nmos[ids] @n.xdut.xlock.xk3.nsg13_lv_nmos[ids]
 save @n.xdut.xlock.xk4.nsg13_lv_nmos[ids] @n.xdut.xlock.xk5.nsg13_lv_nmos[ids] @n.xdut.xlock.xk6.nsg13_lv_nmos[ids] @n.xdut.xlock.xk7.nsg13_lv_nmos[ids]
+* the loop's supply current and bias nodes, for its power and their ripple at fLO
+save i(v.xdut.vlock) v(vdd) v(xdut.vtrimp) v(xdut.vbn)
 tran 2p 320n 0 4p
 let i_ref = @n.xdut.xlock.xref.nsg13_lv_pmos[ids]
 let i_sink = @n.xdut.xlock.xk0.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk1.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk2.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk3.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk4.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk5.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk6.nsg13_lv_nmos[ids] + @n.xdut.xlock.xk7.nsg13_lv_nmos[ids]
-wrdata lock.txt v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense) v(xdut.vtrimn) i_ref i_sink
+let i_loop = i(v.xdut.vlock)
+wrdata lock.txt v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense) v(xdut.vtrimn) i_ref i_sink v(xdut.vtrimp) v(xdut.vbn) i_loop v(vdd)
 .endc
 .end

@@ -47,7 +47,9 @@ xbypass vdd vdd_f vss powerup_bypass
 * blocks
 xlo lo_in lo vdd_f vss lo_input
 xangle lo vbn vtrimn vtrimp lo_t lo_c lo_tdn lo_cdn vdd_f vss angle_gen
-xlock bb_p bb_n code2 code1 code0 sense vcm_s vbn vtrimn vtrimp vdd_f vss angle_lock
+* the loop's supply through a 0 V source, so that the lock bench reads its current
+vlock vdd_f vdd_lock 0
+xlock bb_p bb_n code2 code1 code0 sense vcm_s vbn vtrimn vtrimp vdd_lock vss angle_lock
 xdrive lo_t lo_c lo_tdn lo_cdn t c tdn cdn vdd_f vss driver
 xcore t tdn c cdn bb_p bb_n vcm_s sense sense out_p out_n vdd_f vss mixer_core
 

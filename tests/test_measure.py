@@ -265,10 +265,11 @@ def first_order(time):
                      LOCK_ZERO + (LOCK_SEVEN - LOCK_ZERO) * np.exp(-down / LOCK_TAU))
 
 
-def write_lock_run(folder, conduction, step=2e-12, columns=None):
+def write_lock_run(folder, conduction, step=2e-12, columns=None, ripples=None, loop_current=250e-6):
     """A lock run whose pulses give conduction(t) in each LO period, with gb_n half a period after ga_n, the
     sink legs at 0.9 of the conduction, 10 mV peak to peak of LO ripple on sense, and vtrimn moving from
-    0.4 V at code 0 to 0.6 V at code 7 with the conduction."""
+    0.4 V at code 0 to 0.6 V at code 7 with the conduction. vtrimp and vbn sit at 0.7 V and 0.5 V, each bias
+    node carries the peak LO tone that ripples gives it, and the loop draws loop_current from 1.2 V."""
     time = np.arange(0, 320.001e-9, step)
     edge = 20e-12
     gates = []
@@ -283,7 +284,11 @@ def write_lock_run(folder, conduction, step=2e-12, columns=None):
     reference = np.full_like(time, -100e-6)
     sink = 0.9 * 6 * 100e-6 * share
     data = {"v(xdut.xcore.ga_n)": gates[0], "v(xdut.xcore.gb_n)": gates[1], "v(xdut.sense)": sense,
-            "v(xdut.vtrimn)": vtrimn, "i_ref": reference, "i_sink": sink}
+            "v(xdut.vtrimn)": vtrimn, "i_ref": reference, "i_sink": sink, "v(xdut.vtrimp)": np.full_like(time, 0.7),
+            "v(xdut.vbn)": np.full_like(time, 0.5), "i_loop": np.full_like(time, loop_current),
+            "v(vdd)": np.full_like(time, 1.2)}
+    for phase, (node, amplitude) in enumerate((ripples or {}).items()):
+        data[f"v(xdut.{node})"] = data[f"v(xdut.{node})"] + amplitude * np.sin(2 * np.pi * time / PERIOD + phase)
     names = columns or list(data)
     np.savetxt(folder / "lock.txt", np.column_stack([time] + [data[name] for name in names]),
                header="time " + " ".join(names), comments="")
@@ -371,3 +376,32 @@ def test_lock_command_fails_on_a_missing_column(tmp_path):
     with pytest.raises(SystemExit) as stop:
         measure.main(["lock", str(tmp_path)])
     assert "no column v(xdut.vtrimn)" in str(stop.value)
+
+
+def test_lock_ripple_of_the_bias_nodes(tmp_path, capsys):
+    write_lock_run(tmp_path, first_order, ripples={"vtrimp": 0.3e-3, "vbn": 0.1e-3})
+    figures = lock_figures(tmp_path, capsys)
+    for suffix in ("0", "7", "0_return"):
+        assert figures[f"ripple_mv_vtrimp_{suffix}"] == pytest.approx(0.3, rel=1e-3)
+        assert figures[f"ripple_mv_vbn_{suffix}"] == pytest.approx(0.1, rel=1e-3)
+        assert figures[f"ripple_mv_vtrimn_{suffix}"] < 1e-3
+    assert figures["trim_ripple_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_lock_loop_power_of_a_steady_current(tmp_path, capsys):
+    write_lock_run(tmp_path, first_order, loop_current=400e-6)
+    figures = lock_figures(tmp_path, capsys)
+    for suffix in ("0", "7", "0_return"):
+        assert figures[f"loop_power_mw_{suffix}"] == pytest.approx(0.48, rel=1e-9)
+    assert figures["loop_power_mw"] == pytest.approx(0.48, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["i_loop", "v(vdd)", "v(xdut.vtrimp)", "v(xdut.vbn)"])
+def test_lock_command_fails_without_a_power_or_ripple_column(tmp_path, missing):
+    names = ["v(xdut.xcore.ga_n)", "v(xdut.xcore.gb_n)", "v(xdut.sense)", "v(xdut.vtrimn)", "i_ref", "i_sink",
+             "v(xdut.vtrimp)", "v(xdut.vbn)", "i_loop", "v(vdd)"]
+    names.remove(missing)
+    write_lock_run(tmp_path, first_order, columns=names)
+    with pytest.raises(SystemExit) as stop:
+        measure.main(["lock", str(tmp_path)])
+    assert f"no column {missing}" in str(stop.value)

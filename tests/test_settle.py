@@ -3,8 +3,9 @@ import math
 import numpy as np
 import pytest
 
+from upmix.measure import locking, period_conduction, period_cut, pulse_centre
 from upmix.settle import (GATE_COLUMN, LO_COLUMN, PERIOD, PIN_COLUMN, RAMP_END, SUPPLY_COLUMN, SWITCH_A_COLUMN,
-                          SWITCH_B_COLUMN, SWITCH_TABLE, SettleError, bypass, lock, main, period_conduction, startup)
+                          SWITCH_B_COLUMN, SWITCH_TABLE, SettleError, bypass, lock, main, startup)
 from upmix.tones import ToneError, read_wave
 
 EDGE = 20e-12
@@ -48,6 +49,11 @@ def switch_gate(time, widths, delay=0.3e-9, vdd=1.2):
         corners_time += [fall - EDGE / 2, fall + EDGE / 2, fall + width * PERIOD - EDGE / 2, fall + width * PERIOD + EDGE / 2]
         corners_value += [vdd, 0.0, 0.0, vdd]
     return np.interp(time, corners_time, corners_value)
+
+
+def steady_cut(width, delay=0.3e-9):
+    """Period cut after RAMP_END for switch_gate pulses of one width, half a period from their centre."""
+    return np.mod(delay + width * PERIOD / 2 + PERIOD / 2, PERIOD)
 
 
 def write_wave(path, time, lo, supply, gate=None, switch=None):
@@ -159,11 +165,17 @@ def test_exponential_lock_gives_the_known_time(start):
     widths = [0.25 + (start - 0.25) * math.exp(-number * PERIOD / tau) for number in range(100)]
     first_good = next(number for number, width in enumerate(widths) if abs(width / 0.25 - 1) <= 0.01 - 1e-6)
     time = np.arange(0.0, RAMP_END + 100 * PERIOD, STEP)
+    gate = switch_gate(time, widths)
 
-    delay, final = lock(time, switch_gate(time, widths), TABLE_GATE, TABLE_CONDUCTANCE)
+    delay, final = lock(time, gate, TABLE_GATE, TABLE_CONDUCTANCE)
+
+    # The first cut falls after the first pulse, so pulse n is measured in period n - 1. The cut moves
+    # a few ps with the early widths.
+    cut = period_cut(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, RAMP_END, time[-1])
+    assert cut == pytest.approx(steady_cut(0.25), abs=0.01 * PERIOD)
+    assert delay == pytest.approx(cut + (first_good - 1) * PERIOD, abs=1e-12)
 
     # 60 % of conduction error down to 1 % takes tau ln 60
-    assert delay == pytest.approx(first_good * PERIOD, abs=1e-12)
     assert delay == pytest.approx(tau * math.log(60), abs=PERIOD)
     assert final == pytest.approx(0.25, abs=1e-4)
 
@@ -172,12 +184,15 @@ def test_pulses_across_the_period_edges_on_a_coarse_step():
     time = np.arange(0.0, RAMP_END + 40 * PERIOD, 4e-12) + 1.7e-12
     gate = switch_gate(time, [0.25] * 41, delay=-0.125 * PERIOD)
 
-    _, shares = period_conduction(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, RAMP_END)
+    cut = period_cut(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, RAMP_END, time[-1])
+    _, shares = period_conduction(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, cut, RAMP_END, time[-1])
     delay, final = lock(time, gate, TABLE_GATE, TABLE_CONDUCTANCE)
 
+    # the pulses straddle RAMP_END + k periods, so the cuts move half a period away from them
+    assert cut == pytest.approx(PERIOD / 2, abs=4e-12)
     assert len(shares) == 39
     assert shares == pytest.approx(0.25, abs=1e-3)
-    assert delay == 0.0
+    assert delay == pytest.approx(cut, abs=1e-15)
     assert final == pytest.approx(0.25, abs=1e-3)
 
 
@@ -194,17 +209,32 @@ def test_a_loop_that_never_locks_fails(widths):
 
 def test_a_switch_that_never_conducts_fails():
     time = np.arange(0.0, RAMP_END + 20 * PERIOD, STEP)
-    with pytest.raises(SettleError, match="does not conduct"):
+    with pytest.raises(SettleError, match="no switch pulses that repeat every LO period"):
         lock(time, np.full_like(time, 1.2), TABLE_GATE, TABLE_CONDUCTANCE)
 
 
 def test_a_short_run_or_a_gate_off_the_table_fails():
     time = np.arange(0.0, RAMP_END + 6 * PERIOD, STEP)
-    with pytest.raises(SettleError, match="only 5 whole LO periods"):
+    with pytest.raises(SettleError, match="only 5 LO periods"):
         lock(time, switch_gate(time, [0.25] * 6), TABLE_GATE, TABLE_CONDUCTANCE)
     time = np.arange(0.0, RAMP_END + 20 * PERIOD, STEP)
     with pytest.raises(SettleError, match="outside the conductance table"):
         lock(time, 2 * switch_gate(time, [0.25] * 20), TABLE_GATE, TABLE_CONDUCTANCE)
+
+
+def test_settle_and_the_lock_bench_agree_on_one_sequence():
+    widths = [0.25 + 0.15 * math.exp(-number * PERIOD / 6e-9) for number in range(60)]
+    time = np.arange(0.0, RAMP_END + 60 * PERIOD, STEP)
+    gate = switch_gate(time, widths, delay=0.6 * PERIOD)
+
+    delay, final = lock(time, gate, TABLE_GATE, TABLE_CONDUCTANCE)
+
+    # the lock bench's cut as measure.lock() takes it, here near a quarter period, so period n holds pulse n
+    cut = np.mod(pulse_centre(time, gate, TABLE_GATE, TABLE_CONDUCTANCE, RAMP_END, time[-1]) + PERIOD / 2, PERIOD)
+    starts = RAMP_END + cut + PERIOD * np.arange(59)
+    shares = np.array(widths[:59])
+    assert delay == pytest.approx(locking(starts, shares, shares[-8:].mean(), RAMP_END), abs=1e-12)
+    assert final == pytest.approx(shares[-8:].mean(), abs=1e-4)
 
 
 def test_one_file_round_trip_and_printout(tmp_path, capsys):
@@ -225,9 +255,9 @@ def test_one_file_round_trip_and_printout(tmp_path, capsys):
     write_wave(path, time, lo, supply, switch=switch_gate(time, [0.3] * 30))
     main(["--file", str(path), "--ramp-end-ns", "10", "--table", str(tmp_path / SWITCH_TABLE)])
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["lock_ns"]) == 0.0
+    assert float(lines["lock_ns"]) == pytest.approx(steady_cut(0.3) * 1e9, abs=1e-3)
     assert float(lines["conduction"]) == pytest.approx(0.3, abs=1e-3)
-    assert float(lines["settled_ns"]) == pytest.approx(0.3, abs=1e-3)
+    assert float(lines["settled_ns"]) == float(lines["lock_ns"])
 
 
 def test_the_bench_folder_prints_the_worse_ramp(tmp_path, capsys, monkeypatch):
@@ -247,9 +277,11 @@ def test_the_bench_folder_prints_the_worse_ramp(tmp_path, capsys, monkeypatch):
     assert float(lines["bypass_on_10_ns"]) == 0.0
     assert "bypass_release_10_ns" not in lines
 
-    # the LO is later in the 100 ns run, the loop in the 10 ns run
-    assert float(lines["lock_10_ns"]) == pytest.approx(30 * PERIOD * 1e9, abs=1e-3)
-    assert float(lines["lock_100_ns"]) == 0.0
+    # The LO is later in the 100 ns run, the loop in the 10 ns run. There the first wide pulse is
+    # measured in period 29, and the cut lies between those of the two widths.
+    lock_10 = float(lines["lock_10_ns"]) * 1e-9
+    assert 29 * PERIOD + steady_cut(0.2) - 5e-12 < lock_10 < 29 * PERIOD + steady_cut(0.3) + 5e-12
+    assert float(lines["lock_100_ns"]) == pytest.approx(steady_cut(0.25) * 1e9, abs=1e-3)
     assert float(lines["conduction_10"]) == pytest.approx(0.3, abs=1e-3)
     assert float(lines["conduction_100"]) == pytest.approx(0.25, abs=1e-3)
     assert float(lines["lock_ns"]) == float(lines["lock_10_ns"])
@@ -268,7 +300,8 @@ def test_a_loop_still_moving_leaves_the_lock_open(tmp_path, capsys, monkeypatch)
     printed = capsys.readouterr().out.splitlines()
     lines = dict(line.split(" = ") for line in printed if " = " in line)
     assert "lock_100: the conduction loop is still moving at the end of the run" in printed
-    assert float(lines["lock_10_ns"]) == 0.0 and "lock_100_ns" not in lines
+    assert float(lines["lock_10_ns"]) == pytest.approx(steady_cut(0.25) * 1e9, abs=1e-3)
+    assert "lock_100_ns" not in lines
     assert "lock_ns" not in lines and "settled_ns" not in lines
     assert float(lines["startup_ns"]) == pytest.approx(0.3, abs=1e-3)
 

@@ -277,8 +277,9 @@ def ripple(folder):
 LOCK_HOLDS = (("start0", 20e-9, 130e-9), ("step07", 130e-9, 220e-9), ("step70", 220e-9, 320e-9))
 LOCK_SUFFIXES = {"start0": "0", "step07": "7", "step70": "0_return"}
 LOCK_TOLERANCE = 0.01
-LOCK_DRIFT = 0.0025
+LOCK_DRIFT = 0.001
 FINAL_PERIODS = 8
+BIAS_NODES = ("vtrimn", "vtrimp", "vbn")
 
 
 def pulse_centre(time, gate, gate_table, conductance, start, stop):
@@ -310,7 +311,7 @@ class Unlocked(ToneError):
 def locking(starts, shares, final, event):
     """Time from event to the first period from which every period stays within LOCK_TOLERANCE of the final
     conduction. The two halves of the final periods must agree within LOCK_DRIFT, because a tail with a time
-    constant of about 14 LO periods that moves that much is still 1 % from its end."""
+    constant of about 38 LO periods (47 ns) that moves that much is still 1 % from its end."""
     if len(shares) < 2 * FINAL_PERIODS:
         raise ToneError(f"only {len(shares)} LO periods in the hold, too few for a lock")
     if not final > 0:
@@ -326,6 +327,20 @@ def locking(starts, shares, final, event):
     return starts[first] - event
 
 
+def period_cut(time, gate, gate_table, conductance, start, stop):
+    """Offset from start of the period edges that lie half a period from the switch pulses' centre."""
+    return np.mod(pulse_centre(time, gate, gate_table, conductance, start, stop) + PERIOD / 2, PERIOD)
+
+
+def conduction_lock(time, gate, gate_table, conductance, start, stop):
+    """Lock time from start and final conduction of one switch gate over [start, stop], for a loop that is
+    left alone from start."""
+    cut = period_cut(time, gate, gate_table, conductance, start, stop)
+    starts, shares = period_conduction(time, gate, gate_table, conductance, cut, start, stop)
+    final = shares[-FINAL_PERIODS:].mean()
+    return locking(starts, shares, final, start), final
+
+
 def overshoot(shares, final, initial):
     """Largest excursion past the final value after the first period that reaches it, over the step."""
     step = final - initial
@@ -338,20 +353,20 @@ def overshoot(shares, final, initial):
 def lock(folder):
     table = switch_table(folder, "lock_switch.txt")
     gates = {"a": "v(xdut.xcore.ga_n)", "b": "v(xdut.xcore.gb_n)"}
+    bias = {node: f"v(xdut.{node})" for node in BIAS_NODES}
     time, columns = tones.read_wave(folder / "lock.txt", 0.0, LOCK_HOLDS[-1][2],
-                                    names=(*gates.values(), "v(xdut.sense)", "v(xdut.vtrimn)", "i_ref", "i_sink"))
+                                    names=(*gates.values(), "v(xdut.sense)", *bias.values(), "i_ref", "i_sink",
+                                           "i_loop", "v(vdd)"))
     arrival, end = LOCK_HOLDS[0][1], LOCK_HOLDS[-1][2]
 
     # cut every period half a period from the pulses, so that no pulse is split between two periods
-    cuts = {}
-    for side, column in gates.items():
-        centre = pulse_centre(time, columns[column], table["gate"], table["mid"], arrival, end)
-        cuts[side] = np.mod(centre + PERIOD / 2, PERIOD)
+    cuts = {side: period_cut(time, columns[column], table["gate"], table["mid"], arrival, end)
+            for side, column in gates.items()}
 
     # a hold that does not lock loses its lock time and overshoot only, so that their rows read as not
     # measured while every other figure is kept; a hold that cannot be measured fails the run at the end
     before = {side: 0.0 for side in gates}
-    failures = []
+    failures, powers, ripples = [], [], []
     for hold, start, stop in LOCK_HOLDS:
         finals, lock_times, overshoots, least = {}, [], [], []
         for side, column in gates.items():
@@ -390,6 +405,19 @@ def lock(folder):
         show(f"sense_swing_mv_{suffix}", 1e3 * np.ptp(sense))
         show(f"vtrimn_{suffix}", tones.average(time, columns["v(xdut.vtrimn)"], stop - PERIOD, stop))
 
+        # the loop's power from the vdd pin, and the LO tone on its bias lines
+        powers.append(1e3 * tones.average(time, columns["i_loop"] * columns["v(vdd)"], *settled))
+        show(f"loop_power_mw_{suffix}", powers[-1])
+        for node, column in bias.items():
+            ripples.append(1e3 * abs(tones.tone(time, columns[column], tones.LO_FREQUENCY, *settled)))
+            show(f"ripple_mv_{node}_{suffix}", ripples[-1])
+
+            # the 2fLO tone moves both lines alike, so it has no budget and is printed for the record
+            show(f"ripple_2lo_mv_{node}_{suffix}",
+                 1e3 * abs(tones.tone(time, columns[column], 2 * tones.LO_FREQUENCY, *settled)))
+
+    show("loop_power_mw", max(powers))
+    show("trim_ripple_mv", max(ripples))
     if failures:
         raise ToneError("; ".join(failures))
 

@@ -10,7 +10,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .measure import conduction, crossings, switch_table
+from .measure import Unlocked, conduction_lock, crossings, switch_table
 from .tones import ToneError, read_wave
 
 PERIOD = 1 / 800e6
@@ -26,13 +26,6 @@ PIN_COLUMN = "v(vdd)"
 SWITCH_A_COLUMN = "v(xdut.xcore.ga_n)"
 SWITCH_B_COLUMN = "v(xdut.xcore.gb_n)"
 SWITCH_TABLE = "startup_switch.txt"
-
-# The loop has locked once the conduction of every LO period is within LOCK_TOLERANCE of the final
-# value. The halves of the final periods must agree within LOCK_DRIFT of it, a tenth of the band,
-# because the loop's 12 to 15 ns tail leaves their mean three to four times the drift short of
-# where it ends up.
-LOCK_TOLERANCE = 0.01
-LOCK_DRIFT = 0.001
 
 # the bench's two runs: file name and the end of its vdd ramp
 RAMPS = {"10": 10e-9, "100": 100e-9}
@@ -101,41 +94,15 @@ def bypass(time, gate, pin, ramp_end):
     return on_time, release - ramp_end
 
 
-def period_conduction(time, gate, gate_table, conductance, ramp_end):
-    """Start of each whole LO period after ramp_end and the conduction of the switch over it."""
-    count = int((time[-1] - ramp_end) / PERIOD + 1e-6)
-    if count < FINAL_PERIODS:
-        raise SettleError(f"only {count} whole LO periods after the ramp")
-    edges = ramp_end + PERIOD * np.arange(count + 1)
-
-    # Add the period edges as samples. measure.conduction integrates over the samples inside its
-    # window only, and a 4 ps step lost at an edge with the switch on is 0.3 % of a period, which
-    # is 1.6 % of a conduction of 0.2.
-    samples = np.union1d(time[time > ramp_end], edges)
-    levels = np.interp(samples, time, gate)
+def lock(time, gate, gate_table, conductance, ramp_end=RAMP_END):
+    """Lock time of the conduction loop from the end of the supply ramp and its final conduction, with the
+    periods, band and drift of the lock bench."""
     try:
-        shares = [conduction(samples, levels, gate_table, conductance, start, stop)
-                  for start, stop in zip(edges[:-1], edges[1:])]
+        return conduction_lock(time, gate, gate_table, conductance, ramp_end, time[-1])
+    except Unlocked:
+        raise NotLocked("the conduction loop has not locked by the end of the run") from None
     except ToneError as error:
         raise SettleError(str(error)) from None
-    return edges[:-1], np.array(shares)
-
-
-def lock(time, gate, gate_table, conductance, ramp_end=RAMP_END):
-    """Time from the end of the supply ramp to the first LO period from which the conduction of every
-    period is within LOCK_TOLERANCE of the final conduction, and that final conduction (mean of the
-    last FINAL_PERIODS)."""
-    starts, shares = period_conduction(time, gate, gate_table, conductance, ramp_end)
-    final = shares[-FINAL_PERIODS:].mean()
-    if not final > 0:
-        raise SettleError("the switch does not conduct at the end of the run")
-
-    drift = shares[-FINAL_PERIODS // 2:].mean() - shares[-FINAL_PERIODS:-FINAL_PERIODS // 2].mean()
-    good = np.abs(shares - final) <= LOCK_TOLERANCE * final
-    if not good[-FINAL_PERIODS:].all() or not abs(drift) <= LOCK_DRIFT * final:
-        raise NotLocked("the conduction loop has not locked by the end of the run")
-    first = len(good) - np.argmin(good[::-1]) if not good.all() else 0
-    return starts[first] - ramp_end, final
 
 
 def report(path, ramp_end, table=None):
