@@ -93,9 +93,7 @@ the code-step deck). The short trims stay until the loop is retuned around large
 
 ## Still open
 
-After a step from code 7 to code 0 the line overshoots into a dead code for 30 to 50 ns, because
-the sense node rises fast on the code-7 current before the trim responds, and a dead code-0 line
-recovers only on its 1 uA sink. In the CI run of commit 8d71218 the lock bench finds code 0 still
-moving 100 ns after that step at tt, ss_hot and ss_cold (50.3 ns at ff_cold), against 80 ns,
-and the step up overshoots by 25.7 % at ss_hot, 49.2 % at ss_cold and 16.5 % at ff_cold (3.9 %
-at tt). The loop locks 46 to 105 ns after a 10 ns supply ramp, against the 45 ns budget.
+After a step from code 7 to code 0 the line overshot into a dead code for 30 to 50 ns, and the
+step up overshot by up to 49 % (CI run of commit 8d71218). The note "The conduction loop after a
+code step" gives the fixes (a delayed sink, a faster trim path and an integrator sized per code)
+and what is still open.

@@ -57,5 +57,51 @@ is too wide wherever the switches turn on early. The span stays open in signoff/
 
 ## The locked circuit
 
-The codes, startup and lock benches were not run at these crossings for the circuit with the
-conduction loop (commit 8d71218 on). The item stays in `signoff/pending` (crossings_locked).
+The codes, startup and lock benches ran once more at the five crossings for the circuit of
+commit 7b84837, with the conduction loop (`signoff sim` of each bench on a scratch configuration
+that holds the five crossings as its corners, schematic leaves, the extracted core in the codes
+bench, one ngspice thread a run). The lock bench gives the conduction per LO period with the LO
+arriving at 20 ns at code 0, after the step to code 7 and after the step back.
+
+| crossing | code 0 | code 7 | lock 0 to 7 | overshoot | lock 7 to 0 | loop power | fLO tone on vbn |
+|---|---|---|---|---|---|---|---|
+| ff, 1.08 V, 85 °C, bcs | **0.0320** | **0.0700** | 19.8 ns | **14.5 %** | **not locked** | 0.285 mW | **1.12 mV** |
+| sf, 1.20 V, 27 °C | 0.0041 | 0.0803 | 41.1 ns | 0.09 % | 64.2 ns | 0.304 mW | **0.33 mV** |
+| fs, 1.20 V, 27 °C | 0.0046 | 0.0854 | 52.3 ns | 0.02 % | **still drifting 0.46 %** | 0.324 mW | **0.33 mV** |
+| ss, 1.08 V, -40 °C, bcs | 0.0064 | 0.0814 | 36.4 ns | 0.00 % | 58.3 ns | 0.225 mW | 0.05 mV |
+| ff, 1.32 V, -40 °C, wcs | 0.0047 | 0.0851 | 37.2 ns | 3.9 % | 69.7 ns | 0.432 mW | 0.06 mV |
+
+| crossing | LO start-up | settled LO duty | loop lock, 10 ns ramp | loop lock, 100 ns ramp |
+|---|---|---|---|---|
+| ff, 1.08 V, 85 °C, bcs | 16.3 ns | 49.78 % | 73.6 ns | 58.6 ns |
+| sf, 1.20 V, 27 °C | 17.6 ns | **49.03 %** | 94.9 ns | 76.1 ns |
+| fs, 1.20 V, 27 °C | 18.8 ns | **50.81 %** | 102.4 ns | 88.6 ns |
+| ss, 1.08 V, -40 °C, bcs | 18.9 ns | 50.14 % | 85.2 ns | 60.1 ns |
+| ff, 1.32 V, -40 °C, wcs | 17.6 ns | 49.80 % | 71.0 ns | 61.0 ns |
+
+| crossing | conduction, code 0 | conduction, code 7 | smallest step | span | model error |
+|---|---|---|---|---|---|
+| ff, 1.08 V, 85 °C, bcs | **0.0312** | **0.0700** | **-0.04 dB** | **1.95 dB** | 0.58 dB |
+| sf, 1.20 V, 27 °C | 0.0041 | 0.0803 | 1.26 dB | 14.67 dB | 0.66 dB |
+| fs, 1.20 V, 27 °C | 0.0046 | 0.0854 | 1.36 dB | 14.97 dB | 0.66 dB |
+| ss, 1.08 V, -40 °C, bcs | 0.0063 | 0.0814 | 1.34 dB | 12.44 dB | 0.70 dB |
+| ff, 1.32 V, -40 °C, wcs | 0.0047 | 0.0851 | 1.30 dB | 14.17 dB | 0.67 dB |
+
+The codes bench holds the span above 12 dB and every step above 1.2 dB at four of the five
+crossings, with no dead code and the model within 0.7 dB.
+
+The loop fails at ff with 1.08 V and 85 °C. It holds the sensed conduction at code 0 on its
+target (0.0045 of a period), but the switches conduct 0.032: the sense fingers read 0.14 of the
+bench conduction there, against 0.61 to 0.97 at the other crossings, and the sense node swings
+100 mV peak to peak at code 0 (about 4 mV at tt). The loop of commit 34e7473, before this change,
+fails there in the same way (code 0 at 0.0247, a ratio of 0.17, a 36 mV swing; lock bench on
+its netlists), so the sensing itself breaks at that crossing, where vcm_s sits only 0.13 V below
+the supply. The cause was not found in this run. It is listed in `signoff/pending`
+(crossing_ff_hot_lock) with its figures.
+
+At sf and fs the loop's bias nodes carry 0.33 mV at fLO against the 0.25 mV budget. The LO duty
+is off by about 1 % there (lo_duty_crossings), so the A and B pulses load the common bias unevenly
+once a period. The step back to code 0 at fs is within 1 % after about 60 ns but still drifts
+0.46 % over the last four periods, the same slow tail as at tt and ss_hot (note "The conduction
+loop after a code step"). The start-up lock misses the 45 ns budget at every crossing, as it does
+at the four corners (startup_lock_time).
