@@ -15,7 +15,7 @@ lo_input, angle_gen, angle_lock, the driver and the power-up bypass simulated fr
 schematics and mixer_core from its extracted layout (capacitance only). "Model" means the Fourier
 model of ``upmix/model.py``, fed at each corner by the codes bench. The CI run is ``.ci/run`` in
 a clean clone with an empty HOME and the machine's usual PATH, on 24 December 2026 (``signoff
-run signoff/upmix.toml``, commit 8d71218); its corners are those of the specification, and its
+run signoff/upmix.toml``, commit 42e7e7e); its corners are those of the specification, and its
 mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
@@ -125,87 +125,87 @@ mismatch.
      - source, run
    * - sideband gain at 2.41 GHz, code 7 (sideband)
      - at least -18 dB
-     - -11.03 dB
-     - -9.83 dB
-     - -9.60 dB
+     - -11.08 dB
+     - -9.89 dB
+     - -9.61 dB
      - transistors, CI run
    * - main function at tt: the same sideband gain at the typical corner (sideband)
      - at least -18 dB
      -
-     - -9.83 dB
+     - -9.89 dB
      -
      - transistors, CI run
    * - lower sideband at 2.39 GHz (sideband)
      - reported
      -
-     - -9.87 dB
+     - -9.94 dB
      -
      - transistors, CI run
    * - power, vdd and baseband pins, code 7 (sideband)
      - at most 5 mW at tt
-     - 1.95 mW
-     - 2.73 mW
-     - 3.77 mW
+     - 1.97 mW
+     - 2.75 mW
+     - 3.81 mW
      - transistors, CI run
    * - cg3 span, code 7 over code 0 (codes)
      - at least 12 dB
-     - 12.76 dB
-     - 14.47 dB
-     - 14.04 dB
+     - 12.97 dB
+     - 14.59 dB
+     - 14.16 dB
      - transistors, CI run
    * - smallest cg3 step between codes (codes)
      - at least 0 dB
-     - 0.80 dB
-     - 1.40 dB
-     - 1.40 dB
+     - 0.79 dB
+     - 1.41 dB
+     - 1.41 dB
      - transistors, CI run
    * - best-code conduction (codes)
      - at most 1/6 at ss
-     - 0.082
-     - 0.085
+     - 0.079
+     - 0.083
      - 0.086
      - transistors, CI run
    * - code-0 conduction, locked (codes)
      - 0.004 to 0.0065 (loop budget)
-     - 0.0047
-     - 0.0047
-     - 0.0058
+     - 0.0045
+     - 0.0045
+     - 0.0054
      - transistors, CI run
    * - bench over sensed conduction at code 0 (codes)
      - ±10 % over the corners (loop budget)
-     - 0.66
-     - 0.84
-     - 0.84
-     - transistors, CI run; spread about ±12 %, open
+     - 0.71
+     - 0.87
+     - 0.87
+     - transistors, CI run; spread about ±10.2 %, open
    * - model against transistors, largest over the codes (codes)
      - at most 1 dB
-     - 0.60 dB
-     - 0.67 dB
+     - 0.62 dB
+     - 0.68 dB
      - 0.72 dB
      - model and transistors, CI run
    * - carrier at 3fLO, baseband at vcm (balance)
      - at most -30 dBc
-     - -53.8 dBc
-     - -38.1 dBc
-     - -33.1 dBc
+     - -59.6 dBc
+     - -40.4 dBc
+     - -31.4 dBc
      - transistors, CI run, 20 samples
    * - carrier stretch goal (balance)
      - at most -40 dBc
      -
      -
-     - **-33.1 dBc**
+     - **-31.4 dBc**
      - transistors, CI run; missed
    * - 2fLO over 3fLO, 200 mV DC input (balance)
      - at most -35 dB
-     - -49.9 dB
-     - -43.8 dB
-     - **-34.65 dB**
-     - transistors, CI run, 20 samples; open
+     - -58.8 dB
+     - -42.6 dB
+     - -39.4 dB
+     - transistors, CI run, 20 samples
    * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
-     - -42.8 dBc
-     - -38.3 dBc
-     - -31.3 dBc
+     - -43.3 dBc
+     - -38.6 dBc
+     - -31.4 dBc
      - transistors, CI run
    * - start-up from a 10 ns and a 100 ns ramp on the vdd pin, through the filter, the worse
        ramp (startup)
@@ -229,10 +229,11 @@ mismatch.
 
 The cg3 span is met at every corner now that the conduction is locked (see "Conduction loop"
 below). angle_lock's devices stand ahead of the blocks in the netlist, so every mismatch sample
-drew afresh once more. The carrier row is met by all 20 samples (-33.1 dBc worst). The 2fLO row
-misses on one sample (-34.65 dB), and the A/B offset (-10.2 to 19.6 ps) and width difference
-(-14.6 to 29.6 ps) spread about twice as far as before the loop, which points at the short trim
-devices of the lines; it is listed in ``signoff/pending``. The carrier misses its stretch goal,
+draw afresh with every change to it. The carrier row is met by all 20 samples (-31.4 dBc worst)
+and so is the 2fLO row (-39.4 dB worst), with the A/B offset at -9.1 to 16.1 ps and the width
+difference at -15.2 to 16.0 ps. The short trim devices of the lines carry half the starving
+current, so their mismatch is a large share of that spread (note "The conduction loop after a
+code step"). The carrier misses its stretch goal,
 which is reported and not bound; the note "The carrier comes from the core switches" gives the
 reason.
 
@@ -249,49 +250,49 @@ Per corner
      - ss_cold
      - ff_cold
    * - sideband gain, code 7
+     - -9.89 dB
+     - -11.08 dB
      - -9.83 dB
-     - -11.03 dB
-     - -9.75 dB
-     - -9.60 dB
+     - -9.61 dB
    * - power, code 7, LO running
-     - 2.73 mW
-     - 1.95 mW
+     - 2.75 mW
      - 1.97 mW
-     - 3.77 mW
+     - 1.99 mW
+     - 3.81 mW
    * - supply current, LO stopped (before the loop)
      - 708 µA
      - 355 µA
      - 261 µA
      - 1360 µA
    * - cg3, code 0 and code 7
-     - -24.35, -9.88 dB
-     - -24.72, -11.11 dB
-     - -22.57, -9.81 dB
-     - -23.68, -9.64 dB
+     - -24.54, -9.94 dB
+     - -24.81, -11.16 dB
+     - -22.86, -9.90 dB
+     - -23.82, -9.65 dB
    * - conduction, code 0 and code 7
-     - 0.0047, 0.085
-     - 0.0052, 0.082
-     - 0.0058, 0.083
-     - 0.0049, 0.086
+     - 0.0045, 0.083
+     - 0.0051, 0.080
+     - 0.0054, 0.079
+     - 0.0048, 0.086
    * - sensed conduction, code 0 and code 7
-     - 0.0039, 0.084
+     - 0.0040, 0.083
      - 0.0039, 0.080
-     - 0.0038, 0.081
-     - 0.0040, 0.085
+     - 0.0039, 0.081
+     - 0.0040, 0.084
    * - model less transistors, worst code
-     - -0.67 dB
-     - -0.60 dB
-     - -0.67 dB
+     - -0.68 dB
+     - -0.62 dB
+     - -0.68 dB
      - -0.72 dB
    * - fLO + fBB and fLO - fBB, below the sideband
-     - 24.4, 24.8 dB
+     - 24.5, 24.8 dB
      - 24.9, 25.2 dB
      - 24.6, 24.9 dB
      - 23.1, 23.4 dB
    * - output noise density, code 7
      - 3.28 nV/√Hz
      - 3.75 nV/√Hz
-     - 2.86 nV/√Hz
+     - 2.87 nV/√Hz
      - 2.72 nV/√Hz
 
 The power and gain come from the sideband bench, the cg3, conduction, model and noise figures
@@ -312,10 +313,12 @@ into a node that an amplifier holds at the sense voltage, so both see the same d
 40 mV). The code selects one of eight sink legs of 2, 3, 5, 7, 12, 18, 28 and 45 units against
 the 83 of the reference sink, so the loop holds the sensed conduction of the six fingers at 2/83/6
 to 45/83/6 of a period, in steps of 1.56. The sense node integrates the sense current less the
-sink on 2 pF, and a preamplifier and a transconductor turn its distance from a drop reference
-into the trim currents of devices beside every starving device of both lines. The code also
-selects a preset of the starving bias, on the conducting side at every corner, and the
-transconductor's tail follows that preset.
+sink on 0.7 pF for codes 0 to 3 and on 2.6 pF for codes 4 to 7, and a preamplifier and a
+transconductor turn its distance from a drop reference into the trim currents of devices beside
+every starving device of both lines. The code also selects a preset of the starving bias, on the
+conducting side at every corner, and the transconductor's tail follows that preset. The sink
+legs take the code through an RC delay of about 4 ns, so they switch when the preset has moved
+the lines and a code step does not wind up the sense node.
 
 .. list-table::
    :header-rows: 1
@@ -327,47 +330,59 @@ transconductor's tail follows that preset.
      - ss_cold
      - ff_cold
    * - code 0 locked from rest, LO arriving at 20 ns
-     - 0.0047
-     - 0.0052
-     - 0.0056
-     - 0.0049
+     - 0.0045
+     - 0.0050
+     - 0.0054
+     - 0.0048
    * - code 7 after a step from code 0
-     - 0.085
-     - 0.082
      - 0.083
+     - 0.080
+     - 0.079
      - 0.086
    * - time to 1 % after the step 0 to 7 (at most 80 ns)
-     - 34.2 ns
-     - 27.6 ns
-     - 33.3 ns
+     - 45.5 ns
+     - 51.3 ns
+     - 48.3 ns
      - 30.3 ns
    * - time to 1 % after the step 7 to 0 (at most 80 ns)
-     - **not locked by 100 ns**
-     - **not locked by 100 ns**
-     - **not locked by 100 ns**
-     - 50.3 ns
+     - **still drifting 0.13 %**
+     - **still drifting 0.10 %**
+     - 65.1 ns
+     - 47.2 ns
    * - overshoot after the step 0 to 7 (at most 10 %)
-     - 3.9 %
-     - **25.7 %**
-     - **49.2 %**
-     - **16.5 %**
+     - 0.0 %
+     - 0.0 %
+     - 0.0 %
+     - 8.0 %
    * - sense current at code 0 (at least 0.5 µA)
-     - 1.08 µA
-     - 1.23 µA
-     - 0.90 µA
-     - 1.87 µA
+     - 1.11 µA
+     - 1.07 µA
+     - 0.80 µA
+     - 1.95 µA
    * - lock after a 10 ns and a 100 ns ramp of the vdd pin (startup bench, budget 45 ns)
-     - **85, 72.5 ns**
-     - **not locked by 140 ns, 103.8 ns**
-     - **105, 75 ns**
-     - **46.3**, 41.3 ns
+     - **101.1, 83.6 ns**
+     - **not locked by 140 ns (both)**
+     - **not locked by 140 ns, 90.1 ns**
+     - **61.0, 49.7 ns**
+   * - loop power from the vdd pin, worst hold (at most 0.6 mW)
+     - 0.31 mW
+     - 0.19 mW
+     - 0.19 mW
+     - 0.49 mW
+   * - fLO tone on vtrimn, vtrimp and vbn, worst (at most 0.25 mV)
+     - 0.014 mV
+     - 0.058 mV
+     - 0.052 mV
+     - 0.070 mV
 
-The loop locks every code at every corner, but its large-signal steps are slow. After a step
-down to code 0 the sense node rises on the code-7 current before the trims respond, the lines
-overshoot into a dead code, and a dead code-0 line recovers only on its 1 µA sink. The codes
-bench therefore holds code 0 for 130 ns from the operating point and every later code for 90 ns
-before its window. The rows that miss are listed in ``signoff/pending``, and the note "The
-conduction loop: what failed on the way to angle_lock" gives the design steps.
+The loop locks every code at every corner, and a step up to code 7 settles within 52 ns with at
+most 8 % overshoot. After a step down to code 0 the conduction is within 1 % after about 60 ns
+at every corner, but at tt and ss_hot a slow tail of 4 to 6 % still drifts just over the 0.1 %
+limit at the end of the 100 ns hold. The 2fLO tone on vbn (3.6 to 7.9 mV) moves both lines alike
+and has no budget. The codes bench holds code 0 for 130 ns from the operating point and every
+later code for 90 ns before its window. The rows that miss are listed in ``signoff/pending``, and
+the notes "The conduction loop: what failed on the way to angle_lock" and "The conduction loop
+after a code step" give the design steps.
 
 Codes
 -----

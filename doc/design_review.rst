@@ -34,8 +34,8 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
        a kit rppd resistor, together with a threshold-referenced rppd loop that partly
        offsets the slow corners.
      - Runs now: the codes bench at every corner prints ``duty_best`` and the effective
-       conduction of every code. With the conduction locked it reads 0.085 at tt, 0.082 at
-       ss_hot, 0.083 at ss_cold and 0.086 at ff_cold in the CI run of commit 8d71218 (extracted
+       conduction of every code. With the conduction locked it reads 0.083 at tt, 0.080 at
+       ss_hot, 0.079 at ss_cold and 0.086 at ff_cold in the CI run of commit 42e7e7e (extracted
        mixer_core), so the row is met with a wide margin.
    * - R3
      - Seven CMOS stages on a rippled supply move the pulses by 0.55 to 0.73 ps/mV, so a
@@ -44,8 +44,8 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
      - The whole LO chain runs from vdd_f, an RC-filtered copy of vdd (kit rppd of 29.5 ohm,
        1.2 nF of MOS decoupling, RC of 36 ns, drop near 30 mV at tt). The first filter
        (RC of 14.6 ns) left -25.9 dBc at ss_cold.
-     - Runs now: the ripple bench at every corner prints ``spur_dbc`` (-31.3 dBc at ss_cold,
-       the worst, CI run of commit 8d71218) and the LO path's ``path_ps_per_mv`` at the vdd pin
+     - Runs now: the ripple bench at every corner prints ``spur_dbc`` (-31.4 dBc at ss_cold,
+       the worst, CI run of commit 42e7e7e) and the LO path's ``path_ps_per_mv`` at the vdd pin
        (0.33 at ss_cold, against the 0.19 budget, open in ``signoff/pending``).
    * - R4
      - The code-0 pulse never reaches the rail, so a width-and-edge model misses the
@@ -336,10 +336,11 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        a reference finger held on, and trims the common starving bias of both lines (notes "The
        first conduction loop did not settle" and "The conduction loop: what failed on the way
        to angle_lock").
-     - Runs now: the codes bench at every corner (CI run of commit 8d71218): code 0 locks at
-       0.0047, 0.0052, 0.0058 and 0.0049 of a period at tt, ss_hot, ss_cold and ff_cold, and
-       the span reads 14.47, 13.62, 12.76 and 14.04 dB against 12 dB. ss_cold is under the
-       13 dB aim.
+     - Runs now: the codes bench at every corner (CI run of commit 42e7e7e): code 0 locks at
+       0.0045, 0.0051, 0.0054 and 0.0048 of a period at tt, ss_hot, ss_cold and ff_cold, and
+       the span reads 14.59, 13.65, 12.97 and 14.16 dB against 12 dB. ss_cold is just under
+       the 13 dB aim. Four of the five crossings hold 12.4 to 15.0 dB; at ff with 1.08 V and
+       85 °C the loop misreads the conduction and the span is 1.95 dB (note "Crossings", open).
    * - L2
      - The startup bench ramped vdd_f directly. With the filter in the bench the LO took
        72.6 ns at tt to settle within 0.25 % of its duty, against 50 ns, and the old check
@@ -351,7 +352,8 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        and was replaced for F7.
      - Runs now: the startup bench at every corner, 15.1 to 23.9 ns for the worse of a 10 ns
        and a 100 ns ramp in the CI run of commit f388c4f. The loop's lock time is printed once
-       the loop has locked within the run; it has not at tt and ss_cold (``signoff/pending``,
+       the loop has locked within the run: 61.0 to 101.1 ns after the 10 ns ramp where it has,
+       not at all at ss_hot and ss_cold (CI run of commit 42e7e7e, ``signoff/pending``,
        startup_lock_time).
    * - L3
      - The ripple figure carried the settling of vdd_f. Without ripple the spur bins already
@@ -359,8 +361,8 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        about 1 dB of settling.
      - serious
      - The ripple bench runs 350 ns and measures over 150 to 350 ns, and prints both spur bins.
-     - Runs now: the ripple bench at every corner, with the loop closed since commit 8d71218
-       (-38.3 to -31.3 dBc). The same deck with no ripple read the spur bins at or below
+     - Runs now: the ripple bench at every corner, with the loop closed (-43.3 to -31.4 dBc,
+       CI run of commit 42e7e7e). The same deck with no ripple read the spur bins at or below
        -77.1 dBc at every corner before the loop (note "Ripple spur from a settled supply"); it
        was not rerun with the loop.
    * - L4
@@ -371,8 +373,8 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        at least 0.5 dB. The curve exists (core sweep): 0.10 gives -9.4 to -10.7 dB and 0.005
        gives -25.0 to -26.0 dB at the four corners. The sink legs give sensed conduction
        targets of 0.0039 to 0.084 in steps of 1.56.
-     - Runs now: the codes bench prints every step. The smallest step reads 1.40, 0.80, 1.30
-       and 1.30 dB at tt, ss_hot, ss_cold and ff_cold (CI run of commit 8d71218).
+     - Runs now: the codes bench prints every step. The smallest step reads 1.41, 0.79, 1.39
+       and 1.31 dB at tt, ss_hot, ss_cold and ff_cold (CI run of commit 42e7e7e).
    * - P1
      - Gates held just above conduction from a replica rail: a NAND2 whose pull-ups sit on a
        0.34 to 0.66 V rail cannot pull the gates back up, and with an ideal pull-up a 20 ps
@@ -399,8 +401,8 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        (scratch, tt). The sense must hold the drop during the pulse, not only on average.
      - Runs now: the drop is about 40 mV and is the same for the sense and reference fingers,
        because the reference drain follows the sense node. The bench conduction at code 0 reads
-       1.20 to 1.52 times the sensed figure over the corners (codes bench, CI run of commit
-       8d71218), so runts are weighted 0.66 to 0.84, a spread of about ±12 % against ±10 %
+       1.15 to 1.40 times the sensed figure over the corners (codes bench, CI run of commit
+       42e7e7e), so runts are weighted 0.71 to 0.87, a spread of about ±10.2 % against ±10 %
        (``signoff/pending``, sense_twins). At code 7 the ratio is 0.97 to 0.99.
    * - D3
      - The loop gain spreads about 5:1 over codes and corners and the loop carries about
@@ -410,9 +412,11 @@ the model's block runs and the carrier margin, which come after the loop. Figure
        neither and either ran a relaxation cycle or slewed for 100 ns (scratch, tt); at code 0
        the largest error current is the 100 nA sink, so the sense node moves by about
        0.12 mV/ns.
-     - Runs now: the preset bank of angle_lock (rppd into a code-weighted diode bank) and a
-       transconductor tail that follows the preset. The lock bench gives the step responses;
-       the step from code 7 to code 0 is still slow (``signoff/pending``, lock_time_down).
+     - Runs now: the preset bank of angle_lock (rppd into a code-weighted diode bank), a
+       transconductor tail that follows the preset, and an integrator of 0.7 pF for codes 0 to
+       3 and 2.6 pF for codes 4 to 7. The lock bench gives the step responses (CI run of commit 42e7e7e): the step
+       from code 7 to code 0 leaves a slow tail at tt and ss_hot (``signoff/pending``,
+       lock_time_down).
    * - D4
      - Three bit-weighted legs are linear in the code and cannot make a geometric ladder.
      - serious
@@ -438,7 +442,7 @@ first conduction loop did not settle", and runs outside CI (``make setup`` under
 system Python, and the startup deck with slower ramps). A second reading, with short kit runs
 and a behavioural model of the loop built on the first cut's table of conduction against
 current, added G1 to G4. F1 to F5 and G1 to G4 belong to the conduction loop, which is now in
-the circuit (angle_lock); their last column gives the CI run of commit 8d71218 that covers them
+the circuit (angle_lock); their last column gives the CI run of commit 42e7e7e that covers them
 and what stays open in ``signoff/pending``. F6 and F7 are closed.
 
 .. list-table::
@@ -459,7 +463,7 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
        at every corner, adding at most a quarter to the switch gate's capacitance. The
        integrating capacitor is not the sense node.
      - Runs now: three fingers per gate at a drop of about 40 mV. The lock bench reads the sense
-       current at code 0 as 1.08, 1.23, 0.90 and 1.87 µA at tt, ss_hot, ss_cold and ff_cold.
+       current at code 0 as 1.11, 1.07, 0.80 and 1.95 µA at tt, ss_hot, ss_cold and ff_cold.
    * - F2
      - The sense drain read the conduction 1.7 times high. The gate's edges couple charge onto
        a drain on 0.8 pF, which sat about 3 mV off during each pulse, so code 7 locked at
@@ -467,21 +471,22 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
      - serious
      - Sensed against bench conduction within ±10 % at each code over the corners, with the
        targets read on the sensed figure. G1 gives the way to hold the drain.
-     - Runs now: the codes bench prints both per code. The sense node is the loop's 2 pF
+     - Runs now: the codes bench prints both per code. The sense node is the loop's
        integrator and the reference drain follows it, so a kick moves both drops alike. Bench
-       over sensed conduction reads 0.66 to 0.84 at code 0 and 0.97 to 0.99 at code 7 over the
-       corners, a spread of about ±12 % at code 0 (open, ``signoff/pending`` sense_twins).
+       over sensed conduction reads 0.71 to 0.87 at code 0 and 0.98 to 1.02 at code 7 over the
+       corners, a spread of about ±10.2 % at code 0 (open, ``signoff/pending`` sense_twins).
    * - F3
      - The error current scales 20 to 1 from code 7 to code 0 and the plant's slope 4 to 1,
        so a fixed integrator relaxes at code 0 or slews at code 7.
      - serious
      - The code's decoder scales the error into the integrator, so the crossover spreads at
        most 2 to 1 over codes and corners.
-     - Runs now: the transconductor's tail follows the code's preset, and the sense node is
-       1.2 pF smaller than the first cut's plan. The lock bench gives the steps 0 to 7 and 7 to 0
-       at every corner: 27.6 to 34.2 ns up, but the step down is not locked within 100 ns except
-       at ff_cold (open, lock_time_down), and the step up overshoots 16 to 49 % away from tt
-       (open, lock_overshoot).
+     - Runs now: the integrator is 0.7 pF for codes 0 to 3 and 2.6 pF for codes 4 to 7, whose
+       gain is about three times higher, and the sink legs follow the code about 4 ns late, once
+       the preset has moved the lines, so a step does not wind the integrator up (note "The
+       conduction loop after a code step"). The lock bench (CI run of commit 42e7e7e) reads 30.3 to 51.3 ns up with at
+       most 8.0 % overshoot (lock_overshoot met at every corner), and 47.2 and 65.1 ns down at ff_cold and ss_cold; at tt
+       and ss_hot a slow tail keeps the lock time from being printed (open, lock_time_down).
    * - F4
      - A ±20 % trim cannot reach code 0, which needs 42 µA (ss_cold) to 102 µA (ff_cold) of
        starving current with the first cut's lines.
@@ -500,9 +505,9 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
        45 ns from the operating point and every code within 80 ns after a code change.
      - Runs now: a comparator clamp holds the sense node 80 mV below vcm_s at rest, and an
        overrange clamp keeps it 10 mV below vcm_s. Code 7 is not yet locked by 45 ns from the
-       operating point: the startup bench reads 46 to 105 ns after a 10 ns ramp and the lock
-       bench leaves code 0 still moving 110 ns after the LO arrives at tt and ss_cold (open,
-       startup_lock_time and lock_time_down).
+       operating point: the startup bench reads 61.0 to 101.1 ns after a 10 ns ramp, or no lock by 140 ns at ss_hot and ss_cold, (CI run of commit 42e7e7e), because the
+       lines conduct 0.3 of a period before the trim acts and the trim overshoots (open,
+       startup_lock_time).
    * - F6
      - ``make setup`` stopped on a machine whose python3 is the system's own, because pip
        refuses to install into an externally managed environment (PEP 668).
@@ -539,9 +544,9 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
      - A twin finger on the same gate sourcing the drop the other way, the loop integrating
        the difference, so the coupled charge cancels to first order and each sense node stays
        under about 0.5 pF.
-     - Not built as planned: no twins. The sense node is the integrator (2 pF) and the
+     - Not built as planned: no twins. The sense node is the integrator (0.7 pF, 2.6 pF for codes 4 to 7) and the
        reference drain follows it through an amplifier, so the drop needs no holding. The lock
-       bench reads the sense node's swing at code 0 as 1.6 to 2.9 mV over the corners, and the
+       bench reads the sense node's swing at code 0 as 4.0 to 6.8 mV over the corners, and the
        sensed-to-bench spread is the one of F2 (open, sense_twins).
    * - G2
      - The phase budget left out the starving-bias node (τ = 0.6 to 1.7 ns), which caps the
@@ -551,10 +556,14 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
      - Every node from the integrator to the delay stages in the phase budget, and a trim
        path with τ ≤ 0.25 ns. The loop's power budget rises to 0.6 mW for it.
      - Runs now: the trims reach the lines through small diodes on 0.25 pF (about 0.5 ns);
-       the common bias carries only the preset. The ripple bench runs with the loop closed
-       (-31.3 dBc at ss_cold). Resizing the trims for matching (16u/0.5u) made the loop ring at
-       ss_cold (scratch), so the short trims stay, and they are the likely cause of the wider
-       A/B spread of the 2fLO row (open, ``signoff/pending`` lo2).
+       the common bias carries only the preset. The preamplifier ahead of them now has 12 kΩ
+       loads (about 0.1 ns), after a 30 kΩ version left the trim 3 to 4 ns behind the sense node.
+       The ripple bench runs with the loop closed (-31.4 dBc at ss_cold). Longer trims for matching
+       (16u/0.5u, then 4u/0.5u) made the loop ring or moved its range (scratch), so the short
+       trims stay; the 2fLO row is met on the draw of the CI run of commit 42e7e7e (-39.4 dB worst). The lock
+       bench prints the loop's power (0.19 to 0.49 mW) and the fLO tone on its bias nodes
+       (at most 0.070 mV, budget 0.25 mV); the 2fLO tone on vbn is about 6 to 7 mV and moves both lines
+       alike.
    * - G3
      - A preset at the geometric centre of code 0's range is a dead line at the slow corners,
        so a step to code 0 starts with the error stuck at the target and the loop slews.
@@ -569,4 +578,4 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
      - moderate
      - At least 20 pF of MIM on vcm_s, unless the twins of G1 hold it within 1 mV.
      - Runs now: vcm_s carries 20 pF of MIM from 300 Ω per pin. At code 7 the bench over sensed
-       conduction reads 0.98 at both ss_cold and ff_cold (codes bench).
+       conduction reads 1.02 at ss_cold and 0.98 at ff_cold (codes bench).

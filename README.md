@@ -46,14 +46,17 @@ current against its 83, so the loop holds the sensed conduction of the six finge
 0.090 of a period in steps of 1.56. The sense node integrates the sense current less the sink,
 and a preamplifier and a transconductor turn its distance from a drop reference into the trim
 currents of small devices beside every starving device of both lines. The code also selects a
-preset of the common starving bias, so the trim only covers the corners. Clamps hold the sense
-node near the drop reference with the LO at rest and keep it from rising to vcm_s.
+preset of the common starving bias, so the trim only covers the corners. The sink legs follow the
+code about 4 ns late, once the preset has moved the lines, so a code step does not wind up the
+integrator, and the integrator is 0.7 pF for codes 0 to 3 and 2.6 pF for codes 4 to 7, whose
+loop gain is about three times higher. Clamps hold the sense node near the drop reference with
+the LO at rest and keep it from rising to vcm_s.
 
 | block | source | contents |
 |---|---|---|
 | lo_input | xschem/lo_input.sch, lo_input_core.sch | MIM coupling capacitor, inverter self-biased by an rppd feedback resistor, second inverter of the same P/N ratio |
 | angle_gen | xschem/angle_gen.sch | splitter (inverter, transmission gate, inverter against three inverters), a two-inverter lead and a three-stage delay line per phase (NMOS-starved, PMOS-starved, NMOS-starved, all on the common bias vbn), a trim device beside each starving device |
-| angle_lock | xschem/angle_lock.sch | the conduction loop: vcm_s from the baseband pins (2 x 300 Ω, 20 pF), the reference finger and its sink, the amplifier that holds ref at the sense voltage, the 3-to-8 decoder and sink legs, the 2 pF sense integrator, rest and overrange clamps, preamplifier and transconductor into the trim diodes, and the rppd preset bank of vbn |
+| angle_lock | xschem/angle_lock.sch | the conduction loop: vcm_s from the baseband pins (2 x 300 Ω, 20 pF), the reference finger and its sink, the amplifier that holds ref at the sense voltage, the code delay, 3-to-8 decoder and sink legs, the sense integrator (0.7 pF, 2.6 pF for codes 4 to 7), rest and overrange clamps, preamplifier and transconductor into the trim diodes, and the rppd preset bank of vbn |
 | driver | xschem/driver.sch | four identical chains of two inverters, 4u/2u then 16u/8u |
 | mixer_core | xschem/mixer_core.sch, layout/mixer_core.tcl | two NAND2 narrowers (48u stacked NMOS, 24u PMOS), four 32 µm PMOS switches, eight 2 µm by 1 µm NMOS feet in two stacks per output, one in each order, three 4 µm sense fingers on each switch gate; drawn and extracted |
 | powerup_bypass | xschem/powerup_bypass.sch | 800 µm PMOS across the filter resistor, switched by a comparator with hysteresis on the drop from vdd to vdd_f (two rppd dividers, NMOS pair, two inverters) |
@@ -78,62 +81,66 @@ angle_gen.
 
 The figures below come from `signoff run signoff/upmix.toml` in a clean clone, the run that CI
 makes (`.ci/run` with an empty HOME and the machine's usual PATH, 24 December 2026, commit
-8d71218, the first with the conduction loop). powerup_bypass, lo_input, angle_gen, angle_lock
+42e7e7e). powerup_bypass, lo_input, angle_gen, angle_lock
 and the driver are simulated from their schematics (xschem leaves netlisted by `make`, kit
 models, estimated loads for the routing that is not drawn). mixer_core is the extracted layout
 (capacitance only), so every figure marked "ext" holds the drawn core with its sense fingers.
 The balance rows are the worst of 20 fixed-seed mismatch samples at tt; angle_lock's devices
-stand ahead of the blocks in the netlist, so the samples were drawn afresh once more. The clean-clone
-run of commit d499060, the same circuit with the faults aimed at tt rows of the lock bench, gave
-the same figures to the last digit.
+stand ahead of the blocks in the netlist, so every change to it draws the samples afresh.
 
 | figure (bench) | specification | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -9.83 dB | -11.03 dB | -9.75 dB | -9.60 dB |
-| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.73 mW | 1.95 mW | 1.97 mW | 3.77 mW |
-| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | 14.47 dB | 13.62 dB | 12.76 dB | 14.04 dB |
-| smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 1.40 dB | 0.80 dB | 1.30 dB | 1.30 dB |
-| locked conduction of code 0 and code 7 (codes.duty_0, duty_best), ext | best code at most 1/6 | 0.0047, 0.085 | 0.0052, 0.082 | 0.0058, 0.083 | 0.0049, 0.086 |
-| bench over sensed conduction at code 0 and 7 (codes.sensed_ratio), ext | budget ±10 % over the corners | 0.84, 0.99 | 0.75, 0.97 | **0.66**, 0.98 | 0.80, 0.98 |
-| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -33.1 dBc | | | |
-| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | **-34.65 dB** | | | |
-| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.3 dBc | -33.0 dBc | -31.3 dBc | -42.8 dBc |
-| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.131 | **0.261** | **0.333** | 0.076 |
+| conversion gain, 2.41 GHz sideband (sideband.cg_db), ext | at least -18 dB | -9.89 dB | -11.08 dB | -9.83 dB | -9.61 dB |
+| power, vdd and baseband pins (sideband.power_mw), ext | at most 5 mW at tt | 2.75 mW | 1.97 mW | 1.99 mW | 3.81 mW |
+| third-harmonic gain span, code 7 over code 0 (codes.cg3_span_db), ext | at least 12 dB | 14.59 dB | 13.65 dB | 12.97 dB | 14.16 dB |
+| smallest cg3 step between codes (codes.cg3_step_min_db), ext | at least 0 dB | 1.41 dB | 0.79 dB | 1.39 dB | 1.31 dB |
+| locked conduction of code 0 and code 7 (codes.duty_0, duty_best), ext | best code at most 1/6 | 0.0045, 0.083 | 0.0051, 0.080 | 0.0054, 0.079 | 0.0048, 0.086 |
+| bench over sensed conduction at code 0 and 7 (codes.sensed_ratio), ext | budget ±10 % over the corners | 0.87, 1.01 | 0.77, 0.99 | **0.71**, 1.02 | 0.84, 0.98 |
+| carrier at 3fLO, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -31.4 dBc | | | |
+| 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -39.4 dB | | | |
+| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -33.1 dBc | -31.4 dBc | -43.3 dBc |
+| LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.132 | **0.262** | **0.334** | 0.077 |
 | start-up from a ramp on the vdd pin through the filter, worse of 10 ns and 100 ns (startup.startup_ns), ext | at most 50 ns | 17.6 ns | 23.9 ns | 22.7 ns | 13.8 ns |
-| loop lock after the 10 ns and the 100 ns ramp (startup.lock_10_ns, lock_100_ns), ext | budget 45 ns | **85, 72.5 ns** | **not locked by 140 ns, 103.8 ns** | **105, 75 ns** | **46.3**, 41.3 ns |
-| code 0 locked from rest, code 7 after a step (lock.conduction_0, conduction_7), ext | 0.004 to 0.0065, 0.075 to 0.095 | 0.0047, 0.085 | 0.0052, 0.082 | 0.0056, 0.083 | 0.0049, 0.086 |
-| lock time after a step 0 to 7 and 7 to 0 (lock.lock_time_ns_step07, step70), ext | at most 80 ns | 34.2 ns, **not locked** | 27.6 ns, **not locked** | 33.3 ns, **not locked** | 30.3 ns, 50.3 ns |
-| overshoot after the step 0 to 7 (lock.overshoot_pct_step07), ext | at most 10 % | 3.9 % | **25.7 %** | **49.2 %** | **16.5 %** |
-| sense current at code 0 (lock.sense_current_ua_0), ext | budget at least 0.5 µA | 1.08 µA | 1.23 µA | 0.90 µA | 1.87 µA |
+| loop lock after the 10 ns and the 100 ns ramp (startup.lock_10_ns, lock_100_ns), ext | budget 45 ns | **101.1, 83.6 ns** | **not locked by 140 ns, not locked by 140 ns** | **not locked by 140 ns, 90.1 ns** | **61.0, 49.7 ns** |
+| code 0 locked from rest, code 7 after a step (lock.conduction_0, conduction_7), ext | 0.004 to 0.0065, 0.075 to 0.095 | 0.0045, 0.083 | 0.0050, 0.080 | 0.0054, 0.079 | 0.0048, 0.086 |
+| lock time after a step 0 to 7 and 7 to 0 (lock.lock_time_ns_step07, step70), ext | at most 80 ns | 45.5 ns, **still drifting** | 51.3 ns, **still drifting** | 48.3 ns, 65.1 ns | 30.3 ns, 47.2 ns |
+| overshoot after the step 0 to 7 (lock.overshoot_pct_step07), ext | at most 10 % | 0.0 % | 0.0 % | 0.0 % | 8.0 % |
+| sense current at code 0 (lock.sense_current_ua_0), ext | budget at least 0.5 µA | 1.11 µA | 1.07 µA | 0.80 µA | 1.95 µA |
+| loop power, worst hold (lock.loop_power_mw), ext | at most 0.6 mW | 0.31 mW | 0.19 mW | 0.19 mW | 0.49 mW |
+| fLO tone on vtrimn, vtrimp and vbn, worst (lock.trim_ripple_mv), ext | at most 0.25 mV | 0.014 mV | 0.058 mV | 0.052 mV | 0.070 mV |
 | settled LO duty (startup.settled_duty_pct), ext | budget 50 ± 0.25 % | 49.89 % | 50.11 % | 50.17 % | 49.79 % |
 | lo_input loop phase margin (loop.phase_margin_deg) | at least 60° | 83.9° | 83.9° | 81.3° | 83.6° |
-| model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.67 dB | 0.60 dB | 0.67 dB | 0.72 dB |
+| model against transistors, largest over the codes (codes.model_error_db), model and ext | at most 1 dB | 0.68 dB | 0.62 dB | 0.68 dB | 0.72 dB |
 
 Bold figures miss their row or budget. The lock rows (lock_code0, lock_code7, lock_time_up,
-lock_time_down, lock_overshoot, and the tt rows lock_code0_tt and lock_code7_tt that the planted
+lock_time_down, lock_overshoot, loop_power, trim_ripple, and the tt rows lock_code0_tt and lock_code7_tt that the planted
 faults aim at) are the loop's own, in `signoff/upmix.toml`, and are not part of the locked
 specification. The drawn core alone (`signoff run signoff/mixer_core.toml`, same CI run) passes
-DRC and LVS with its six sense fingers (run of commit d499060), its switch gates fall in 24.0 ps at tt, 33.8 ps at
+DRC and LVS with its six sense fingers (run of commit 42e7e7e), its switch gates fall in 24.0 ps at tt, 33.8 ps at
 ss_cold and 16.9 ps at ff_cold (core_edges, at most 35 ps), both coupling terms read 0 fF (at
 most 0.3 fF), the sense nodes couple 0 fF to out_p and out_n, and it takes 28.6 µm by 43.0 µm
 (1230 µm²).
 
-The span now holds at every corner, because the conduction is locked, not set. The loop locks
-code 0 at 0.0047 to 0.0058 of a period and code 7 at 0.082 to 0.086, and every step between
-codes is at least 0.8 dB. What is still open in the loop is its large-signal behaviour: after a
-step from code 7 to code 0 the line overshoots into a dead code and a dead code-0 line recovers
-only on its 1 µA sink, so code 0 is still moving 100 ns after the step except at ff_cold, and the
-step up overshoots by 16 to 49 % away from tt. The start-up through the filter settles the LO in
-13.8 to 23.9 ns, but the loop takes 46 to 105 ns after the ramp. The 2fLO row misses on one of
-the 20 fresh mismatch samples (-34.65 dB, with an A/B offset of -10.2 ps and a width difference
-of 8.7 ps). Over the 20 samples the A/B offset spans -10.2 to 19.6 ps and the width difference
--14.6 to 29.6 ps, about twice the spread before the loop, which points at the short trim devices
-beside the starving devices. Larger trims made the loop ring at ss_cold, so they wait for the
-loop to be retuned with them. The note "The conduction loop: what failed on
-the way to angle_lock" gives the design steps that failed, and `signoff/pending` lists every
-open item with its figure. The LO duty at the sf and fs crossings (49.06 % and 50.86 %) stays open
-after three attempts (note "LO duty follows the MOS skew"), and the crossings were not rerun for
-the locked circuit.
+The span holds at every corner, because the conduction is locked, not set. The loop locks code 0
+at 0.0045 to 0.0054 of a period and code 7 at 0.079 to 0.086, and every step between codes is at
+least 0.79 dB. With the sink legs delayed, the faster trim path and the integrator sized per code,
+the step from code 0 to code 7 locks in 30 to 51 ns with at most 8 % overshoot, and the step back
+locks in 65 and 47 ns at ss_cold and ff_cold. At tt and ss_hot the step back is within 1 % after
+about 60 ns, but a slow tail of 4 to 6 % leaves the last periods drifting just over the 0.1 %
+limit, so lock_time_down stays open. The start-up through the filter settles the LO in 13.8 to
+23.9 ns, but the loop takes 50 to over 140 ns after the ramp, because the lines conduct 0.3 of
+a period before the trim acts. The 2fLO row is met on this draw of the 20 mismatch samples
+(-39.4 dB worst, A/B offset -9.1 to 16.1 ps, width difference -15.2 to 16.0 ps), and the
+carrier reads -31.4 dBc worst. The loop draws 0.19 to 0.49 mW and puts at most 0.07 mV at fLO
+on its bias nodes; the 2fLO tone on vbn is 3.6 to 7.9 mV and moves both lines alike. The notes
+"The conduction loop: what failed on the way to angle_lock" and "The conduction loop after a
+code step" give the design steps that failed, and `signoff/pending` lists every open item with
+its figure. The LO duty at the sf and fs crossings (49.06 % and 50.86 %) stays open
+after three attempts (note "LO duty follows the MOS skew"). The codes, startup and lock benches
+ran once at the five crossings for the locked circuit (note "Crossings"): four hold the span
+(12.4 to 15.0 dB), but at ff with 1.08 V and 85 °C the sense fingers read only 0.14 of the
+switches' conduction and code 0 locks at 0.032 of a period, as the loop before this change did
+there too; both are listed in `signoff/pending`.
 
 Reported, not bound (same run): the lower sideband at 2.39 GHz is -9.87 dB at tt, the fLO ± fBB
 products sit 23.1 to 25.2 dB below the sideband, and the carrier of the sine run reads -40.6 to
@@ -236,20 +243,20 @@ details. The picture is made by `make picture` (layout/render.py).
 
 ## Run cost
 
-CI does not fit in 30 minutes on 8 cores any more, and `signoff/pending` lists it (ci_time). The
-clean-clone run of commit d499060 (`.ci/run` with an empty HOME and the machine's usual PATH)
-spent 2388 s on the spec check of the whole circuit and 467 s on the two planted circuit faults,
-about 51 minutes in all; it stopped at the faults, because the tdn fault left the lock bench's
-post without a figure, which commit f9a4fc8 fixed. The clean-clone run of commit f9a4fc8 was green in 3233 s (2570 s spec check, 555 s faults), SIGNOFF PASS for mixer_core and SIGNOFF OPEN for upmix with lo2, lock_time_down and lock_overshoot open, both planted circuit faults and the layout fault caught, and the same figures. The run of commit 8d71218, the same circuit,
-took 2205 s on its spec check with two scratch simulations beside it. The run of commit f388c4f,
-before the loop, took 1695 s in all.
+CI does not fit in 30 minutes on 8 cores, and `signoff/pending` lists it (ci_time). The
+clean-clone run of commit 42e7e7e (`.ci/run` with an empty HOME and the machine's usual PATH)
+was green in 3314 s: 2752 s on the spec check of the whole circuit and 432 s on the two planted
+circuit faults, with SIGNOFF PASS for mixer_core (layout fault caught) and SIGNOFF OPEN for
+upmix, lock_time_down open. The run of commit f9a4fc8, the first loop, took 3233 s, and the run
+of commit f388c4f, before the loop, 1695 s.
 
-The loop costs time twice. angle_lock's 105 devices slow every whole-circuit transient by about
+The loop costs time twice. angle_lock's 130 devices slow every whole-circuit transient by about
 half again (a balance sample takes 210 to 320 s of one core, against about 156 s before), and
-the codes bench holds each code for the loop (760 ns, 920 to 1205 s of one core a corner, against
-about 270 s). The lock bench adds 360 to 420 s a corner. Shortening the holds and the balance
-windows needs a loop that locks faster after a step down. `make records` takes about 15 s. The
-core sweep is not part of CI: its 137 steps take 25 to 30 minutes of one core a corner.
+the codes bench holds each code for the loop (760 ns, 1160 to 1450 s of one core a corner
+with 8 runs sharing the cores, against about 270 s). The lock bench adds 410 to 510 s a corner.
+The holds could now be shorter, since every step locks within 70 ns, but the step down leaves a
+slow tail at tt and ss_hot. `make records` takes about 15 s. The core sweep is not part of CI:
+its 137 steps take 25 to 30 minutes of one core a corner.
 
 ## Documents
 
