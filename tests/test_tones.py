@@ -97,6 +97,11 @@ def test_upper_and_lower_sidebands_are_told_apart():
     assert sideband_gain(time, lower, baseband, START, STOP) < 1e-3
 
 
+def pins(source, load=479.0, source_resistance=100.0):
+    """What a differential source behind 50 ohm a pin puts on the pins across the mixer's input load."""
+    return source * load / (load + source_resistance)
+
+
 def test_carrier_reference_is_half_the_dc_tone():
     time = grid(seed=5)
     gain = 0.15
@@ -112,10 +117,39 @@ def test_carrier_reference_is_half_the_dc_tone():
     assert cg3 == pytest.approx(gain, rel=5e-3)
     assert db(cg3) == pytest.approx(db(sideband / BASEBAND_PEAK), abs=0.05)
 
-    carrier = carrier_dbc(time, carrier_run, cg3, START, STOP)
+    carrier = carrier_dbc(time, carrier_run, cg3, BASEBAND_PEAK, START, STOP)
     assert carrier == pytest.approx(-32, abs=0.05)
     assert carrier == pytest.approx(db(leak / sideband), abs=0.05)
     assert carrier - db(leak / dc_tone) == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_carrier_is_referred_to_what_the_pins_see():
+    # The pins load the 200 mV source to 165.5 mV, so the sideband is cg3 times that, and a carrier
+    # 29.8 dB below it misses -30 dBc. Against cg3 times the source's 200 mV it would read -31.4 dBc.
+    time = grid(seed=13)
+    gain = 0.3
+    pin_peak = pins(BASEBAND_PEAK)
+    assert pin_peak == pytest.approx(0.1655, abs=1e-4)
+
+    sine = mixer(time, wave(time, (BASEBAND_FREQUENCY, pin_peak, 0.4)), gain)
+    sideband = abs(tone(time, sine, UPPER_SIDEBAND, START, STOP))
+    leak = sideband * 10 ** (-29.8 / 20)
+    carrier_run = mixer(time, 0.0, gain, leak)
+    dc_pins = pins(BASEBAND_PEAK)
+    cg3 = third_harmonic_gain(time, mixer(time, dc_pins, gain), dc_pins, START, STOP)
+
+    carrier = carrier_dbc(time, carrier_run, cg3, dc_pins, START, STOP)
+    assert carrier == pytest.approx(-29.8, abs=0.05)
+    assert carrier > -30.0
+    assert carrier - carrier_dbc(time, carrier_run, cg3, BASEBAND_PEAK, START, STOP) == pytest.approx(
+        db(BASEBAND_PEAK / dc_pins), abs=0.01)
+
+
+@pytest.mark.parametrize("pin_peak", [0.0, -0.1])
+def test_carrier_without_a_baseband_on_the_pins_fails(pin_peak):
+    time = grid(seed=6)
+    with pytest.raises(ToneError, match="not positive"):
+        carrier_dbc(time, mixer(time, 0.0, 0.2, 1e-3), 0.2, pin_peak, START, STOP)
 
 
 @pytest.mark.parametrize("upper, lower", [(0.02, 0.005), (0.005, 0.02)])

@@ -214,7 +214,9 @@ def balance(folder):
     cg3 = tones.third_harmonic_gain(time, out, dc_input, *dc)
     third = abs(tones.tone(time, out, tones.CARRIER, *dc))
     second = abs(tones.tone(time, out, 2 * tones.LO_FREQUENCY, *dc))
-    show("carrier_dbc", tones.carrier_dbc(time, out, cg3, *common))
+    # the DC step is the documented source at its peak, so the pins hold the sine's peak
+    show("carrier_dbc", tones.carrier_dbc(time, out, cg3, abs(dc_input), *common))
+    show("pin_peak_mv", 1e3 * abs(dc_input))
     show("lo2_db", db(second / third))
     show("cg3_db", db(cg3))
     show("lo_duty_pct", 100 * duty(time, columns["v(xdut.lo)"], common[0], dc[1]))

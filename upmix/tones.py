@@ -149,11 +149,15 @@ def third_harmonic_gain(time, output, dc_input, start, stop):
     return abs(tone(time, output, CARRIER, start, stop)) / (2 * abs(dc_input))
 
 
-def carrier_dbc(time, output, cg3, start, stop, baseband_peak=BASEBAND_PEAK):
-    """Carrier at 3fLO with the baseband at common mode, in dB against the sideband cg3 * baseband_peak."""
-    if not cg3 * baseband_peak > 0:
-        raise ToneError(f"the carrier reference cg3 * baseband_peak = {cg3 * baseband_peak!r} is not positive")
-    return db(abs(tone(time, output, CARRIER, start, stop)) / (cg3 * baseband_peak))
+def carrier_dbc(time, output, cg3, pin_peak, start, stop):
+    """Carrier at 3fLO with the baseband at common mode, in dB against the sideband cg3 * pin_peak.
+
+    pin_peak is the differential peak that the baseband source puts on the pins, not the source's
+    own 200 mV: the pins load the 50 ohm sources, and cg3 is referred to the pins.
+    """
+    if not cg3 * pin_peak > 0:
+        raise ToneError(f"the carrier reference cg3 * pin_peak = {cg3 * pin_peak!r} is not positive")
+    return db(abs(tone(time, output, CARRIER, start, stop)) / (cg3 * pin_peak))
 
 
 def spurs_dbc(time, output, start, stop, offset=RIPPLE_FREQUENCY):

@@ -224,7 +224,9 @@ Tones are measured by `upmix/tones.py`, a coherent single-bin DFT on the non-uni
 time grid. The bench figures are computed by `upmix/measure.py` and `upmix/settle.py`. The
 effective conduction of a code is the switch conductance integrated over the window divided by
 its full-on value, with the conductance table taken from replica switches in the same deck
-(source at vcm and at vcm ± 100 mV).
+(source at vcm and at vcm ± 100 mV). The balance bench refers the carrier to the sideband that
+the documented baseband gives, cg3 times the differential peak on the pins, which the 600 Ω
+of rppd and the switches load from the source's 200 mV to about 166 mV.
 
 ## Layout
 
