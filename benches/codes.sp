@@ -34,9 +34,9 @@ vrep_lo rep_s_lo 0 {vcm-0.1}
 vrep_dmid rep_d_mid 0 {vcm-0.01}
 vrep_dhi rep_d_hi 0 {vcm+0.09}
 vrep_dlo rep_d_lo 0 {vcm-0.11}
-xrep_mid rep_d_mid rep_g rep_s_mid vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_hi rep_d_hi rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_lo rep_d_lo rep_g rep_s_lo vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xrep_mid rep_d_mid rep_g rep_s_mid vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_hi rep_d_hi rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_lo rep_d_lo rep_g rep_s_lo vdd sg13_lv_pmos w=32u l=0.13u ng=16
 
 .control
 set wr_singlescale
@@ -47,7 +47,7 @@ let g_hi = i(vrep_dhi)/0.01
 let g_lo = i(vrep_dlo)/0.01
 wrdata codes_switch.txt g_mid g_hi g_lo
 
-* the loop's reference finger and its sink legs, for the sensed conduction of each code
+* the loop's reference fingers and their sink legs, for the sensed conduction of each code
 save v(out_p) v(out_n) v(bb_p) v(bb_n) v(xdut.xcore.ga_n) v(xdut.xcore.gb_n) v(xdut.sense)
 save @n.xdut.xlock.xref.nsg13_lv_pmos[ids]
 save @n.xdut.xlock.xk0.nsg13_lv_nmos[ids] @n.xdut.xlock.xk1.nsg13_lv_nmos[ids] @n.xdut.xlock.xk2.nsg13_lv_nmos[ids] @n.xdut.xlock.xk3.nsg13_lv_nmos[ids]

@@ -47,10 +47,10 @@ vrep_dmid rep_d_mid 0 {vcm-0.01}
 vrep_dhi rep_d_hi 0 {vcm+0.09}
 vrep_dlo rep_d_lo 0 {vcm-0.11}
 vrep_dsat rep_d_sat 0 0
-xrep_mid rep_d_mid rep_g rep_s_mid vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_hi rep_d_hi rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_lo rep_d_lo rep_g rep_s_lo vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_sat rep_d_sat rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xrep_mid rep_d_mid rep_g rep_s_mid vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_hi rep_d_hi rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_lo rep_d_lo rep_g rep_s_lo vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_sat rep_d_sat rep_g rep_s_hi vdd sg13_lv_pmos w=32u l=0.13u ng=16
 
 .control
 set wr_singlescale

@@ -35,9 +35,9 @@ vrep_lo rep_s_lo 0 {vcm-0.1}
 vrep_dmid rep_d_mid 0 {vcm-0.01}
 vrep_dhi rep_d_hi 0 {vcm+0.09}
 vrep_dlo rep_d_lo 0 {vcm-0.11}
-xrep_mid rep_d_mid rep_g rep_s_mid rep_b sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_hi rep_d_hi rep_g rep_s_hi rep_b sg13_lv_pmos w=32u l=0.13u ng=8
-xrep_lo rep_d_lo rep_g rep_s_lo rep_b sg13_lv_pmos w=32u l=0.13u ng=8
+xrep_mid rep_d_mid rep_g rep_s_mid rep_b sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_hi rep_d_hi rep_g rep_s_hi rep_b sg13_lv_pmos w=32u l=0.13u ng=16
+xrep_lo rep_d_lo rep_g rep_s_lo rep_b sg13_lv_pmos w=32u l=0.13u ng=16
 
 * upmix.settle reads startup_switch.txt, startup_10.txt and startup_100.txt and prints startup_ns and
 * lock_ns, the worse of the two ramps

@@ -5,7 +5,7 @@ vsupply vdd 0 {vdd}
 vg g 0 0
 vd d 0 0
 
-* one core switch (PMOS 32 um in 8 fingers, body at vdd) per source level, vcm - 300 mV to vcm + 200 mV
+* one core switch (PMOS 32 um in 16 fingers, body at vdd) per source level, vcm - 300 mV to vcm + 200 mV
 vs0 s0 0 {vcm-0.30}
 vs1 s1 0 {vcm-0.25}
 vs2 s2 0 {vcm-0.20}
@@ -17,17 +17,17 @@ vs7 s7 0 {vcm+0.05}
 vs8 s8 0 {vcm+0.10}
 vs9 s9 0 {vcm+0.15}
 vs10 s10 0 {vcm+0.20}
-xs0 d g s0 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs1 d g s1 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs2 d g s2 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs3 d g s3 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs4 d g s4 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs5 d g s5 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs6 d g s6 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs7 d g s7 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs8 d g s8 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs9 d g s9 vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xs10 d g s10 vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xs0 d g s0 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs1 d g s1 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs2 d g s2 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs3 d g s3 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs4 d g s4 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs5 d g s5 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs6 d g s6 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs7 d g s7 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs8 d g s8 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs9 d g s9 vdd sg13_lv_pmos w=32u l=0.13u ng=16
+xs10 d g s10 vdd sg13_lv_pmos w=32u l=0.13u ng=16
 
 * one foot stack, both gates tied
 vfoot foot 0 0
@@ -38,7 +38,7 @@ xf2 f1 g foot 0 sg13_lv_nmos w=2u l=1u ng=1
 vga ga 0 dc 0 ac 1
 vsa sa 0 {vcm}
 vda da 0 {vcm-0.4}
-xsa da ga sa vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xsa da ga sa vdd sg13_lv_pmos w=32u l=0.13u ng=16
 vfd fd 0 {vcm-0.4}
 vfg fg 0 {vdd}
 xfa fd ga fa 0 sg13_lv_nmos w=2u l=1u ng=1

@@ -9,8 +9,11 @@ proc finger_cell {name kind w l side} {
     sg13g2::sg13_lv_${kind}_draw [dict merge [sg13g2::sg13_lv_${kind}_defaults] $own]
 }
 
+# Switch and sense fingers are 2 um wide, so each switch has 16 of them: the kit draws a length
+# variation for each device whatever its width, and that term sets the carrier.
 foreach {name kind w l side} {
     pmos_t pmos 4.0 0.13 t  pmos_b pmos 4.0 0.13 b
+    switch_t pmos 2.0 0.13 t  switch_b pmos 2.0 0.13 b
     nmos_t nmos 4.0 0.13 t  nmos_b nmos 4.0 0.13 b
     foot_t nmos 2.0 1.0 t   foot_b nmos 2.0 1.0 b
 } {
@@ -195,31 +198,31 @@ proc nand {sign ypmos in indn out mid} {
     rect nwell -4.9 [lindex $well 0] 4.9 [lindex $well 1]
 }
 
-# Sense row on the axis: three switch fingers between shorted dummies, strapped on the same side
+# Sense row on the axis: six switch fingers between shorted dummies, strapped on the same side
 # as their gate net in the switch row, and joined on Metal2 to that net's trunks at x = +/-trunk.
-# Three fingers cannot mirror their stripes, so only the gates and the wiring are symmetric.
+# The drain sits on the axis, so the stripes mirror about it.
 proc sense {y side gate drain trunk} {
     set sign [expr {$side eq "t" ? 1 : -1}]
     set gates {}
-    foreach k {-2 -1 0 1 2} {
+    foreach k {-3.5 -2.5 -1.5 -0.5 0.5 1.5 2.5 3.5} {
         set x [expr {0.51 * $k}]
-        if {abs($k) == 2} {
-            lappend gates [list $x [expr {$k < 0 ? "vcm_s" : $drain}] $side [expr {$x + 0.255 * $k / 2}]]
+        if {abs($k) > 3} {
+            lappend gates [list $x vcm_s $side [expr {$x + ($k < 0 ? -0.255 : 0.255)}]]
         } else {
             lappend gates [list $x $gate $side]
         }
     }
     set stripes {}
-    foreach j {-3 -2 -1 0 1 2} net [list vcm_s vcm_s $drain vcm_s $drain $drain] {
-        lappend stripes [list [expr {0.255 * (2 * $j + 1)}] $net]
+    foreach m {-4 -3 -2 -1 0 1 2 3 4} {
+        lappend stripes [list [expr {0.51 * $m}] [expr {abs($m) < 3 && $m % 2 == 0 ? $drain : "vcm_s"}]]
     }
-    set ysource [expr {$y - 0.8 * $sign}]
-    set ydrain [expr {$y + 0.8 * $sign}]
-    set ystrap [expr {$y + 2.27 * $sign}]
-    row pmos $y 4.0 0.13 $gates $stripes [list vcm_s $ysource $drain $ydrain]
-    strap $side $y 4.0 -0.64 0.64
-    hwire m2 -1.45 1.45 $ysource 0.5
-    hwire m2 -1.45 1.45 $ydrain 0.5
+    set ysource [expr {$y - 0.6 * $sign}]
+    set ydrain [expr {$y + 0.6 * $sign}]
+    set ystrap [expr {$y + 1.27 * $sign}]
+    row switch $y 2.0 0.13 $gates $stripes [list vcm_s $ysource $drain $ydrain]
+    strap $side $y 2.0 -1.405 1.405
+    hwire m2 -2.2 2.2 $ysource 0.36
+    hwire m2 -1.2 1.2 $ydrain 0.36
     via2 0 $ysource
     pin $drain m2 0 $ydrain
 
@@ -236,15 +239,18 @@ set ynand_b -15.8
 set ysense_a [expr {$ynand_a - 5.6}]
 set ysense_b [expr {$ynand_b + 5.6}]
 
-# switch row: per side A BB AA BB AA BB AA BB A between shorted dummies, out_p left and out_n right.
-# The gates take their net from the baseband stripe they share, so MSAP and MSBP share one centroid.
+# switch row: per side A BB AA BB ... AA BB A between shorted dummies, 16 A and 16 B fingers, out_p
+# left and out_n right. The gates take their net from the baseband stripe they share, so MSAP and
+# MSBP share one centroid.
+set fingers 32
+set row_end [expr {2.4 + 0.51 * ($fingers + 1.5)}]
 foreach side {-1 1} {
     set gates {}
     set stripes {}
-    for {set k 0} {$k <= 17} {incr k} {
+    for {set k 0} {$k <= $fingers + 1} {incr k} {
         set x [expr {$side * (2.4 + 0.51 * $k)}]
         set tie {}
-        if {$k == 0 || $k == 17} {
+        if {$k == 0 || $k == $fingers + 1} {
             set net bb_p
             set tie [expr {$x + $side * ($k ? 0.255 : -0.255)}]
         } else {
@@ -253,8 +259,8 @@ foreach side {-1 1} {
         }
         lappend gates [list $x $net [expr {$net eq "gb_n" ? "b" : "t"}] $tie]
     }
-    for {set j -1} {$j <= 17} {incr j} {
-        if {$j < 0 || $j > 16 || ($j % 2 == 0 && ($j / 2) % 2 == 0)} {
+    for {set j -1} {$j <= $fingers + 1} {incr j} {
+        if {$j < 0 || $j > $fingers || ($j % 2 == 0 && ($j / 2) % 2 == 0)} {
             set net bb_p
         } elseif {$j % 2} {
             set net out_p
@@ -270,15 +276,16 @@ foreach side {-1 1} {
     set first [expr {$side > 0 ? "bb_p" : "bb_n"}]
     set second [expr {$side > 0 ? "bb_n" : "bb_p"}]
     set outside [expr {$side > 0 ? "out_n" : "out_p"}]
-    row pmos 0.0 4.0 0.13 $gates $stripes [list $second 0.8 $outside 0.0 $first -0.8]
-    strap t 0.0 4.0 [expr {$side * 2.78}] [expr {$side * 10.69}]
-    strap b 0.0 4.0 [expr {$side * 2.78}] [expr {$side * 10.69}]
+    row switch 0.0 2.0 0.13 $gates $stripes [list $second 0.6 $outside 0.0 $first -0.6]
+    set strap_end [expr {2.4 + 0.51 * $fingers + 0.13}]
+    strap t 0.0 2.0 [expr {$side * 2.78}] [expr {$side * $strap_end}]
+    strap b 0.0 2.0 [expr {$side * 2.78}] [expr {$side * $strap_end}]
 
-    # baseband and output straps, Metal2
-    hwire m2 [expr {$side * 0.45}] [expr {$side * 11.475}] 0.8 0.5
-    hwire m2 [expr {$side * 2.61}] [expr {$side * 10.455}] 0.0 0.5
-    hwire m2 [expr {$side * 1.25}] [expr {$side * 9.945}] -0.8 0.5
-    pin $second m2 [expr {$side * 6.0}] 0.8
+    # baseband and output straps, Metal2, each to its last stripe
+    hwire m2 [expr {$side * 0.45}] [expr {$side * ($row_end + 0.15)}] 0.6 0.36
+    hwire m2 [expr {$side * 2.61}] [expr {$side * (2.4 + 0.51 * ($fingers - 0.5) + 0.15)}] 0.0 0.36
+    hwire m2 [expr {$side * 1.25}] [expr {$side * (2.4 + 0.51 * ($fingers - 1.5) + 0.15)}] -0.6 0.36
+    pin $second m2 [expr {$side * 6.0}] 0.6
     pin $outside m2 [expr {$side * 6.0}] 0.0
 
     # gate trunks, Metal3: ga_n from NAND A down to the feet, gb_n from NAND B up to the switches
@@ -286,13 +293,13 @@ foreach side {-1 1} {
     vwire m3 $x [expr {$yfeet + 1.27}] [expr {$ynand_a + 5.0 - 1.2}] 0.3
     via2 $x [expr {$ynand_a + 5.0 - 1.2}]
     via2 $x [expr {$ynand_a + 0.9}]
-    stack $x 2.27
+    stack $x 1.27
     stack $x [expr {$yfeet + 1.27}]
     set x [expr {$side * 5.0}]
-    vwire m3 $x [expr {$ynand_b - 5.0 + 1.2}] -2.27 0.3
+    vwire m3 $x [expr {$ynand_b - 5.0 + 1.2}] -1.27 0.3
     via2 $x [expr {$ynand_b - 5.0 + 1.2}]
     via2 $x [expr {$ynand_b - 0.9}]
-    stack $x -2.27
+    stack $x -1.27
     stack $x [expr {$yfeet - 1.27}]
 
     # output down to the feet
@@ -303,14 +310,14 @@ foreach side {-1 1} {
 }
 
 # bb_p and bb_n change sides once each, the same way round: Metal3 up or down, Metal2 across, Metal3 back
-vwire m3 -0.6 0.8 1.6 0.3
+vwire m3 -0.6 0.6 1.6 0.3
 hwire m2 -0.6 1.4 1.6 0.5
-vwire m3 1.4 -0.8 1.6 0.3
-foreach point {{-0.6 0.8} {-0.6 1.6} {1.4 1.6} {1.4 -0.8}} { via2 {*}$point }
-vwire m3 -1.4 -1.6 -0.8 0.3
+vwire m3 1.4 -0.6 1.6 0.3
+foreach point {{-0.6 0.6} {-0.6 1.6} {1.4 1.6} {1.4 -0.6}} { via2 {*}$point }
+vwire m3 -1.4 -1.6 -0.6 0.3
 hwire m2 -1.4 0.6 -1.6 0.5
-vwire m3 0.6 -1.6 0.8 0.3
-foreach point {{-1.4 -0.8} {-1.4 -1.6} {0.6 -1.6} {0.6 0.8}} { via2 {*}$point }
+vwire m3 0.6 -1.6 0.6 0.3
+foreach point {{-1.4 -0.6} {-1.4 -1.6} {0.6 -1.6} {0.6 0.6}} { via2 {*}$point }
 
 # feet row: vss on the axis, then A, B, A, B outwards, a shorted dummy at each end
 set gates {}
@@ -335,9 +342,9 @@ hwire m1 -13.3 13.3 [expr {$yfeet - 1.8}] 0.3
 foreach x {-13.0 13.0} { stack $x [expr {$yfeet - 1.8}] }
 
 # switch well and its tap, shared with sense A and NAND A's PMOS
-rect nwell -11.8 -2.31 11.8 [expr {$ynand_a + 2.31}]
+rect nwell [expr {-$row_end - 0.5}] -2.31 [expr {$row_end + 0.5}] [expr {$ynand_a + 2.31}]
 set ntap_a [expr {$ynand_a - 2.8}]
-tap n -11.4 11.4 $ntap_a
+tap n [expr {-$row_end + 0.2}] [expr {$row_end - 0.2}] $ntap_a
 hwire m1 -14.3 14.3 $ntap_a 0.3
 foreach x {-14.0 14.0} { stack $x $ntap_a }
 
@@ -350,7 +357,7 @@ sense $ysense_b b gb_n sense_b 5.0
 rect nwell -4.9 [expr {$ynand_b + 2.8}] 4.9 [expr {$ysense_b + 2.31}]
 
 # vcm_s on the axis, between the bb_p and bb_n crossings and through the feet
-vwire m3 0 [expr {$ysense_b + 0.8}] [expr {$ysense_a - 0.8}] 0.3
+vwire m3 0 [expr {$ysense_b + 0.6}] [expr {$ysense_a - 0.6}] 0.3
 pin vcm_s m3 0 0.0
 
 # supply spines, Metal3 on both sides

@@ -22,7 +22,8 @@ DEAD_CG3_DB = -40.0
 CODE0_END = 130e-9
 CODE_HOLD = 90e-9
 CODE_WINDOW = 10e-9
-SENSE_FINGERS = 6
+# sense fingers over reference fingers (12 on the switch gates, 2 held on)
+SENSE_RATIO = 6
 
 
 def code_window(code):
@@ -165,12 +166,12 @@ def switch_table(folder, name="codes_switch.txt", columns=("mid", "hi", "lo")):
 
 
 def sensed_conduction(time, sink, reference, start, stop):
-    """Conduction that the loop holds: the mean sink current over the reference finger's, per sense finger."""
+    """Conduction that the loop holds: the mean sink current over the reference fingers', per finger."""
     held = tones.average(time, sink, start, stop)
     full = abs(tones.average(time, reference, start, stop))
     if full <= 0:
-        raise ToneError("the reference finger carries no current in the window")
-    return held / full / SENSE_FINGERS
+        raise ToneError("the reference fingers carry no current in the window")
+    return held / full / SENSE_RATIO
 
 
 def codes(folder):

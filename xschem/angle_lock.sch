@@ -66,12 +66,12 @@ C {lab_pin.sym} 1180 -120 0 0 {name=lMPBg lab=pb}
 C {lab_pin.sym} 1220 -120 0 1 {name=lMPBb lab=vdd}
 T {unit of every PMOS bias} 1290 -130 0 0 0.16 0.16 {}
 T {reference finger and its sink, held at the sense voltage} 0 -20 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=REF l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=REF l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=lREFt lab=vcm_s}
 C {lab_pin.sym} 20 130 0 1 {name=lREFu lab=ref}
 C {lab_pin.sym} -20 100 0 0 {name=lREFg lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=lREFb lab=vdd}
-T {one core switch finger held on} 90 90 0 0 0.16 0.16 {}
+T {two core switch fingers held on} 90 90 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MR l=2u w=12.45u ng=83 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=lMRt lab=ref}
 C {lab_pin.sym} 420 130 0 1 {name=lMRu lab=vss}

@@ -71,25 +71,25 @@ C {lab_pin.sym} 980 -540 0 0 {name=lMNB2g lab=cdn}
 C {lab_pin.sym} 1020 -540 0 1 {name=lMNB2b lab=vss}
 T {as MNA2} 1090 -550 0 0 0.16 0.16 {}
 T {switches} 0 -420 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MSAP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -360 0 0 {name=MSAP l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=lMSAPt lab=bb_p}
 C {lab_pin.sym} 20 -330 0 1 {name=lMSAPu lab=out_p}
 C {lab_pin.sym} -20 -360 0 0 {name=lMSAPg lab=ga_n}
 C {lab_pin.sym} 20 -360 0 1 {name=lMSAPb lab=vdd}
-T {32u: about 100 ohm on, Ra near 300 ohm with the 50 ohm sources} 90 -370 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -360 0 0 {name=MSBP l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {32u: about 100 ohm on, Ra near 300 ohm with the 50 ohm sources. 16 fingers of 2u, since the kit's length variation is per finger and sets the carrier} 90 -370 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -360 0 0 {name=MSBP l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=lMSBPt lab=bb_n}
 C {lab_pin.sym} 420 -330 0 1 {name=lMSBPu lab=out_p}
 C {lab_pin.sym} 380 -360 0 0 {name=lMSBPg lab=gb_n}
 C {lab_pin.sym} 420 -360 0 1 {name=lMSBPb lab=vdd}
 T {same as MSAP} 490 -370 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -360 0 0 {name=MSAN l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -360 0 0 {name=MSAN l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -390 0 1 {name=lMSANt lab=bb_n}
 C {lab_pin.sym} 820 -330 0 1 {name=lMSANu lab=out_n}
 C {lab_pin.sym} 780 -360 0 0 {name=lMSANg lab=ga_n}
 C {lab_pin.sym} 820 -360 0 1 {name=lMSANb lab=vdd}
 T {mirror of MSAP} 890 -370 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -360 0 0 {name=MSBN l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -360 0 0 {name=MSBN l=0.13u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -390 0 1 {name=lMSBNt lab=bb_p}
 C {lab_pin.sym} 1220 -330 0 1 {name=lMSBNu lab=out_n}
 C {lab_pin.sym} 1180 -360 0 0 {name=lMSBNg lab=gb_n}
@@ -144,14 +144,14 @@ C {lab_pin.sym} 1220 -50 0 1 {name=lMF4Nu lab=vss}
 C {lab_pin.sym} 1180 -80 0 0 {name=lMF4Ng lab=ga_n}
 C {lab_pin.sym} 1220 -80 0 1 {name=lMF4Nb lab=vss}
 T {mirror of MF4P} 1290 -90 0 0 0.16 0.16 {}
-T {sense fingers: three core switch fingers on each gate, source at vcm_s, drain at the loop's held sense node} 0 60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MSEA l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sense fingers: six core switch fingers on each gate, source at vcm_s, drain at the loop's held sense node} 0 60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 120 0 0 {name=MSEA l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 90 0 1 {name=lMSEAt lab=vcm_s}
 C {lab_pin.sym} 20 150 0 1 {name=lMSEAu lab=sense_a}
 C {lab_pin.sym} -20 120 0 0 {name=lMSEAg lab=ga_n}
 C {lab_pin.sym} 20 120 0 1 {name=lMSEAb lab=vdd}
-T {three fingers of 4u, as in MSAP: at least 0.5 uA at code 0 with a quarter more gate load} 90 110 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MSEB l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {six fingers of 2u, as in MSAP: at least 0.5 uA at code 0 with a quarter more gate load} 90 110 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=MSEB l=0.13u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 90 0 1 {name=lMSEBt lab=vcm_s}
 C {lab_pin.sym} 420 150 0 1 {name=lMSEBu lab=sense_b}
 C {lab_pin.sym} 380 120 0 0 {name=lMSEBg lab=gb_n}
