@@ -15,7 +15,7 @@ lo_input, angle_gen, angle_lock, the driver and the power-up bypass simulated fr
 schematics and mixer_core from its extracted layout (capacitance only). "Model" means the Fourier
 model of ``upmix/model.py``, fed at each corner by the codes bench. The CI run is ``.ci/run`` in
 a clean clone with an empty HOME and the machine's usual PATH, on 24 December 2026 (``signoff
-run signoff/upmix.toml``, commit 42e7e7e); its corners are those of the specification, and its
+run signoff/upmix.toml``, commit 97a2ccf); its corners are those of the specification, and its
 mismatch rows take 20 fixed-seed samples at tt.
 
 Block diagram
@@ -30,7 +30,7 @@ Block diagram
             (coupling C,   (splitter, leads,                       (four chains    (two NAND2 narrowers,
              self-biased    two starved delay                       of two          four PMOS switches,
              inverter)      lines with trims)                       inverters)      eight NMOS feet,
-                                   ▲                                                 six sense fingers)
+                                   ▲                                                 12 sense fingers)
                                    │ vbn, vtrimn, vtrimp                                 │ sense, vcm_s
                                    └────────────── angle_lock ◄──────────────────────────┘
                                                    ▲       ▲
@@ -125,51 +125,51 @@ mismatch.
      - source, run
    * - sideband gain at 2.41 GHz, code 7 (sideband)
      - at least -18 dB
-     - -11.08 dB
-     - -9.89 dB
-     - -9.61 dB
+     - -11.04 dB
+     - -9.79 dB
+     - -9.49 dB
      - transistors, CI run
    * - main function at tt: the same sideband gain at the typical corner (sideband)
      - at least -18 dB
      -
-     - -9.89 dB
+     - -9.79 dB
      -
      - transistors, CI run
    * - lower sideband at 2.39 GHz (sideband)
      - reported
      -
-     - -9.94 dB
+     - -9.81 dB
      -
      - transistors, CI run
    * - power, vdd and baseband pins, code 7 (sideband)
      - at most 5 mW at tt
-     - 1.97 mW
-     - 2.75 mW
-     - 3.81 mW
+     - 1.98 mW
+     - 2.77 mW
+     - 3.84 mW
      - transistors, CI run
    * - cg3 span, code 7 over code 0 (codes)
      - at least 12 dB
-     - 12.97 dB
-     - 14.59 dB
-     - 14.16 dB
+     - 13.13 dB
+     - 14.66 dB
+     - 14.66 dB
      - transistors, CI run
    * - smallest cg3 step between codes (codes)
      - at least 0 dB
-     - 0.79 dB
-     - 1.41 dB
-     - 1.41 dB
+     - 0.71 dB
+     - 1.31 dB
+     - 1.39 dB
      - transistors, CI run
    * - best-code conduction (codes)
      - at most 1/6 at ss
      - 0.079
      - 0.083
-     - 0.086
+     - 0.085
      - transistors, CI run
    * - code-0 conduction, locked (codes)
      - 0.004 to 0.0065 (loop budget)
      - 0.0045
      - 0.0045
-     - 0.0054
+     - 0.0055
      - transistors, CI run
    * - bench over sensed conduction at code 0 (codes)
      - ±10 % over the corners (loop budget)
@@ -179,33 +179,33 @@ mismatch.
      - transistors, CI run; spread about ±10.2 %, open
    * - model against transistors, largest over the codes (codes)
      - at most 1 dB
-     - 0.62 dB
-     - 0.68 dB
-     - 0.72 dB
+     - 0.65 dB
+     - 0.69 dB
+     - 0.77 dB
      - model and transistors, CI run
-   * - carrier at 3fLO, baseband at vcm (balance)
+   * - carrier at 3fLO, baseband at vcm, against the sideband on the pins (balance)
      - at most -30 dBc
-     - -59.6 dBc
-     - -40.4 dBc
-     - -31.4 dBc
+     - -54.5 dBc
+     - -44.9 dBc
+     - -32.5 dBc
      - transistors, CI run, 20 samples
    * - carrier stretch goal (balance)
      - at most -40 dBc
      -
      -
-     - **-31.4 dBc**
+     - **-32.5 dBc**
      - transistors, CI run; missed
    * - 2fLO over 3fLO, 200 mV DC input (balance)
      - at most -35 dB
-     - -58.8 dB
-     - -42.6 dB
-     - -39.4 dB
+     - -55.4 dB
+     - -43.2 dB
+     - -38.9 dB
      - transistors, CI run, 20 samples
    * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
-     - -43.3 dBc
+     - -43.2 dBc
      - -38.6 dBc
-     - -31.4 dBc
+     - -31.3 dBc
      - transistors, CI run
    * - start-up from a 10 ns and a 100 ns ramp on the vdd pin, through the filter, the worse
        ramp (startup)
@@ -222,20 +222,22 @@ mismatch.
      - transistors, CI run
    * - output noise density at 2.41 GHz, code 7 (codes)
      - reported
-     - 2.72 nV/√Hz
-     - 3.28 nV/√Hz
-     - 3.75 nV/√Hz
+     - 2.71 nV/√Hz
+     - 3.26 nV/√Hz
+     - 3.73 nV/√Hz
      - .noise estimate of the extracted core, CI run
 
 The cg3 span is met at every corner now that the conduction is locked (see "Conduction loop"
 below). angle_lock's devices stand ahead of the blocks in the netlist, so every mismatch sample
-draw afresh with every change to it. The carrier row is met by all 20 samples (-31.4 dBc worst)
-and so is the 2fLO row (-39.4 dB worst), with the A/B offset at -9.1 to 16.1 ps and the width
-difference at -15.2 to 16.0 ps. The short trim devices of the lines carry half the starving
+draw afresh with every change to it. The carrier row is met by all 20 samples (-32.5 dBc worst),
+read against the sideband that the documented baseband gives on the pins, cg3 times the 165.1 to
+166.0 mV that the 200 mV source puts across them. The 2fLO row is met too (-38.9 dB worst), with
+the A/B offset at -8.5 to 15.7 ps and the width difference at -15.9 to 17.5 ps. The short trim devices of the lines carry half the starving
 current, so their mismatch is a large share of that spread (note "The conduction loop after a
-code step"). The carrier misses its stretch goal,
-which is reported and not bound; the note "The carrier comes from the core switches" gives the
-reason.
+code step"). The carrier misses its stretch goal, which is reported and not bound. The carrier
+comes from the mismatch of the four core switches, mostly from the kit's length variation of
+each finger, which is why each switch is drawn as 16 fingers of 2 µm (notes "The carrier comes
+from the core switches" and "The carrier was read against the source, not the pins").
 
 Per corner
 ----------
@@ -250,50 +252,50 @@ Per corner
      - ss_cold
      - ff_cold
    * - sideband gain, code 7
-     - -9.89 dB
-     - -11.08 dB
-     - -9.83 dB
-     - -9.61 dB
+     - -9.79 dB
+     - -11.04 dB
+     - -9.66 dB
+     - -9.49 dB
    * - power, code 7, LO running
-     - 2.75 mW
-     - 1.97 mW
-     - 1.99 mW
-     - 3.81 mW
+     - 2.77 mW
+     - 1.98 mW
+     - 2.00 mW
+     - 3.84 mW
    * - supply current, LO stopped (before the loop)
      - 708 µA
      - 355 µA
      - 261 µA
      - 1360 µA
    * - cg3, code 0 and code 7
-     - -24.54, -9.94 dB
-     - -24.81, -11.16 dB
-     - -22.86, -9.90 dB
-     - -23.82, -9.65 dB
+     - -24.49, -9.83 dB
+     - -24.75, -11.12 dB
+     - -22.84, -9.71 dB
+     - -23.75, -9.53 dB
    * - conduction, code 0 and code 7
      - 0.0045, 0.083
      - 0.0051, 0.080
-     - 0.0054, 0.079
-     - 0.0048, 0.086
+     - 0.0055, 0.079
+     - 0.0048, 0.085
    * - sensed conduction, code 0 and code 7
      - 0.0040, 0.083
      - 0.0039, 0.080
      - 0.0039, 0.081
      - 0.0040, 0.084
    * - model less transistors, worst code
-     - -0.68 dB
-     - -0.62 dB
-     - -0.68 dB
+     - -0.69 dB
+     - -0.65 dB
      - -0.72 dB
+     - -0.77 dB
    * - fLO + fBB and fLO - fBB, below the sideband
-     - 24.5, 24.8 dB
+     - 24.5, 24.9 dB
      - 24.9, 25.2 dB
      - 24.6, 24.9 dB
-     - 23.1, 23.4 dB
+     - 23.1, 23.5 dB
    * - output noise density, code 7
-     - 3.28 nV/√Hz
-     - 3.75 nV/√Hz
-     - 2.87 nV/√Hz
-     - 2.72 nV/√Hz
+     - 3.26 nV/√Hz
+     - 3.73 nV/√Hz
+     - 2.86 nV/√Hz
+     - 2.71 nV/√Hz
 
 The power and gain come from the sideband bench, the cg3, conduction, model and noise figures
 from the codes bench, all in the CI run. The current with the LO stopped comes from the standby
@@ -307,13 +309,13 @@ and there is no power-down input, so the supply must be switched off to save tha
 Conduction loop
 ---------------
 
-angle_lock locks the conduction of the switches. Three sense fingers on each switch gate, each
-a core switch finger, drain from vcm_s into one sense node, and a reference finger held on drains
-into a node that an amplifier holds at the sense voltage, so both see the same drop (about
+angle_lock locks the conduction of the switches. Six sense fingers on each switch gate, each
+a 2 µm core switch finger, drain from vcm_s into one sense node, and two such fingers held on
+drain into a node that an amplifier holds at the sense voltage, so both see the same drop (about
 40 mV). The code selects one of eight sink legs of 2, 3, 5, 7, 12, 18, 28 and 45 units against
-the 83 of the reference sink, so the loop holds the sensed conduction of the six fingers at 2/83/6
-to 45/83/6 of a period, in steps of 1.56. The sense node integrates the sense current less the
-sink on 0.7 pF for codes 0 to 3 and on 2.6 pF for codes 4 to 7, and a preamplifier and a
+the 83 of the reference sink, so the loop holds the sensed conduction of the twelve fingers at
+2/83/6 to 45/83/6 of a period, in steps of 1.56. The sense node integrates the sense current
+less the sink on 0.7 pF for codes 0 to 3 and on 2.6 pF for codes 4 to 7, and a preamplifier and a
 transconductor turn its distance from a drop reference into the trim currents of devices beside
 every starving device of both lines. The code also selects a preset of the starving bias, on the
 conducting side at every corner, and the transconductor's tail follows that preset. The sink
@@ -331,36 +333,36 @@ the lines and a code step does not wind up the sense node.
      - ff_cold
    * - code 0 locked from rest, LO arriving at 20 ns
      - 0.0045
-     - 0.0050
-     - 0.0054
+     - 0.0051
+     - 0.0055
      - 0.0048
    * - code 7 after a step from code 0
      - 0.083
      - 0.080
      - 0.079
-     - 0.086
+     - 0.085
    * - time to 1 % after the step 0 to 7 (at most 80 ns)
-     - 45.5 ns
-     - 51.3 ns
+     - 44.8 ns
+     - 49.5 ns
      - 48.3 ns
      - 30.3 ns
    * - time to 1 % after the step 7 to 0 (at most 80 ns)
-     - **still drifting 0.13 %**
-     - **still drifting 0.10 %**
-     - 65.1 ns
-     - 47.2 ns
+     - 66.1 ns
+     - 65.7 ns
+     - 64.5 ns
+     - **still drifting 0.20 %**
    * - overshoot after the step 0 to 7 (at most 10 %)
      - 0.0 %
      - 0.0 %
      - 0.0 %
-     - 8.0 %
+     - 8.4 %
    * - sense current at code 0 (at least 0.5 µA)
+     - 1.14 µA
      - 1.11 µA
-     - 1.07 µA
-     - 0.80 µA
-     - 1.95 µA
+     - 0.81 µA
+     - 1.99 µA
    * - lock after a 10 ns and a 100 ns ramp of the vdd pin (startup bench, budget 45 ns)
-     - **101.1, 83.6 ns**
+     - **102.4, 83.6 ns**
      - **not locked by 140 ns (both)**
      - **not locked by 140 ns, 90.1 ns**
      - **61.0, 49.7 ns**
@@ -375,10 +377,11 @@ the lines and a code step does not wind up the sense node.
      - 0.052 mV
      - 0.070 mV
 
-The loop locks every code at every corner, and a step up to code 7 settles within 52 ns with at
-most 8 % overshoot. After a step down to code 0 the conduction is within 1 % after about 60 ns
-at every corner, but at tt and ss_hot a slow tail of 4 to 6 % still drifts just over the 0.1 %
-limit at the end of the 100 ns hold. The 2fLO tone on vbn (3.6 to 7.9 mV) moves both lines alike
+The loop locks every code at every corner, and a step up to code 7 settles within 50 ns with at
+most 8.4 % overshoot. After a step down to code 0 the conduction locks within 66 ns at tt, ss_hot
+and ss_cold. At ff_cold it is within 1 % about 45 ns after the step, but the halves of the last
+eight periods of the 100 ns hold differ by 0.16 to 0.20 % against the 0.1 % drift limit, while
+single periods of the 6 ps code-0 conduction scatter by about 0.3 %. The 2fLO tone on vbn (3.5 to 7.9 mV) moves both lines alike
 and has no budget. The codes bench holds code 0 for 130 ns from the operating point and every
 later code for 90 ns before its window. The rows that miss are listed in ``signoff/pending``, and
 the notes "The conduction loop: what failed on the way to angle_lock" and "The conduction loop
@@ -418,10 +421,10 @@ tone they sit at k·fLO ± fBB.
      - level below the 2.41 GHz sideband
      - source
    * - fLO ± fBB (0.79, 0.81 GHz)
-     - 22.9 to 24.8 dB over the corners, code 7
+     - 23.1 to 25.2 dB over the corners, code 7
      - transistors, sideband bench, CI run; the model gives 24.7 dB at tt
    * - 2fLO ± fBB (1.59, 1.61 GHz)
-     - 39.1 dB or more for 20 mismatch samples at tt (2fLO of a 200 mV DC input)
+     - 38.9 dB or more for 20 mismatch samples at tt (2fLO of a 200 mV DC input)
      - transistors, balance bench, CI run
    * - 5fLO ± fBB (3.99, 4.01 GHz)
      - 17 to 23 dB over the codes and corners
@@ -437,7 +440,7 @@ The output noise density near 2.41 GHz is an estimate. ngspice has no periodic n
 so the codes bench runs .noise on the extracted core with pulse A held on and with both pulses
 held off, each with the PA-input tank and the 50 Ω baseband sources, and weights the two noise
 powers by the best code's conduction (the switches conduct for 2·D of a period). It reads
-2.8 to 3.7 nV/√Hz differential over the corners, most of it from the tank's 969 Ω.
+2.7 to 3.7 nV/√Hz differential over the corners, most of it from the tank's 969 Ω.
 
 Supply ripple
 -------------
@@ -446,9 +449,9 @@ A 10 mV, 35 MHz tone on vdd gives a spur of -31.3 dBc at ss_cold and lower elsew
 bench, CI run, measured from 150 ns on, once vdd_f has settled and the loop has locked). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
 model's record "Ripple spur against frequency" (``make records``, table and plot) moves the
 pulse edges as they moved in the CI run's ripple waveforms and refers them to other frequencies
-through that pole. It puts a 10 mV tone at 1 MHz at -18.4 to -30.4 dBc over the corners, and with
-both edges moving it reads 0.1 to 0.9 dB below the transistors at 35 MHz, so the low-frequency figures are
-optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
+through that pole. It puts a 10 mV tone at 1 MHz at -17.7 to -29.7 dBc over the corners, and with
+both edges moving it reads from 0.6 dB below to 0.2 dB above the transistors at 35 MHz, so the
+low-frequency figures can be up to about 0.6 dB optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
 for -30 dBc at ss_cold.
 
 Power-up
@@ -509,19 +512,19 @@ Layout
 
 .. image:: mixer_core_layout.png
 
-mixer_core is drawn by ``layout/mixer_core.tcl`` and takes 28.6 µm by 43.0 µm (1229.8 µm²) with
-its six sense fingers, which sit on the axis between out_p and out_n like the NAND2s. It passes
-DRC and LVS in the CI run (``signoff run signoff/mixer_core.toml``), its switch gates fall in
-24.0 ps at tt and 33.8 ps at ss_cold (at most 35 ps), both coupling terms of the crossed A/B
-wiring read 0 fF, and the sense nodes couple 0 fF to out_p and out_n. The other blocks are not
-drawn.
+mixer_core is drawn by ``layout/mixer_core.tcl`` and takes 40.0 µm by 43.0 µm (1718.7 µm²). Each
+switch is 16 fingers of 2 µm in a common-centroid row, and the twelve sense fingers, copies of a
+switch finger, sit on the axis between out_p and out_n like the NAND2s. It passes DRC and LVS in
+the CI run (``signoff run signoff/mixer_core.toml``), its switch gates fall in 24.3 ps at tt and
+34.3 ps at ss_cold (at most 35 ps), both coupling terms of the crossed A/B wiring read 0 fF, and
+the sense nodes couple 0 fF to out_p and out_n. The other blocks are not drawn.
 
 Open items
 ----------
 
 ``signoff/pending`` holds every figure not met: the LO duty at the sf and fs crossings (49.06 %
-and 50.86 % against 50 ± 0.25 %), the 2fLO row on one mismatch sample, the loop's lock time
-after a step down and its overshoot after a step up, the loop's lock after the supply ramp, the
-twin sense fingers of the plan (not built), the loop's ripple and power (not measured), the
-crossings for the locked circuit (not run), the CI time, and the ripple path's sensitivity of
-0.33 ps/mV at ss_cold against its 0.19 ps/mV budget.
+and 50.86 % against 50 ± 0.25 %), the loop's lock time after a step down at ff_cold, the loop's
+lock after the supply ramp, the twin sense fingers of the plan (not built), the loop at the ff,
+1.08 V, 85 °C crossing and its bias ripple at sf and fs (run for the circuit with 4 µm switch
+fingers), the CI time, and the ripple path's sensitivity of 0.33 ps/mV at ss_cold against its
+0.19 ps/mV budget.

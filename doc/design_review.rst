@@ -71,7 +71,8 @@ that does not exist yet says so, and its part stands in ``signoff/pending``.
      - The 3fLO tone of the 200 mV DC run is twice the sideband of a 200 mV sine, so a
        carrier at -26 dBc would read -32 dBc and pass.
      - moderate
-     - The carrier is referenced to cg3 of the same sample times 200 mV.
+     - The carrier is referenced to cg3 of the same sample times the pins' differential
+       peak (N8).
      - Runs now: a pytest case in ``tests/test_tones.py`` that fails on the factor of 2.
    * - R7
      - Each output swings its full common mode on every pulse, so the carrier is first
@@ -178,7 +179,8 @@ run outside CI, as the notes describe.
        every device), the feet -43.0 dBc, and the blocks ahead of the core leave it at the
        systematic -76 dBc. The switches mismatch through the kit's 2 nm length variation per
        finger, so the stretch would take about nine times the fingers or a longer switch, and
-       the core was not changed (note "The carrier comes from the core switches").
+       the core was not changed then (note "The carrier comes from the core switches"); N8
+       later doubled the finger count.
      - Runs now: the balance bench, carrier and carrier_stretch rows. The ranking ran once,
        outside CI.
    * - C7
@@ -308,6 +310,12 @@ run outside CI, as the notes describe.
      - Not changed. The datasheet asks for less than about 2 mV of ripple below 10 MHz.
      - Run outside CI: the record "Ripple spur against frequency" (``make records``), from
        the edge modulation in the CI run's ripple waveforms.
+   * - N8
+     - The carrier was read against cg3 times the source's 200 mV, but the pins see 166 mV, so
+       it read 1.6 dB low (truly -29.7 dBc).
+     - moderate
+     - The pins' peak as reference; switches in 16 fingers of 2 µm.
+     - Runs now: the balance bench; a tones case.
 
 Review of the second circuit and of the conduction-loop plan
 ------------------------------------------------------------
@@ -484,9 +492,9 @@ and what stays open in ``signoff/pending``. F6 and F7 are closed.
      - Runs now: the integrator is 0.7 pF for codes 0 to 3 and 2.6 pF for codes 4 to 7, whose
        gain is about three times higher, and the sink legs follow the code about 4 ns late, once
        the preset has moved the lines, so a step does not wind the integrator up (note "The
-       conduction loop after a code step"). The lock bench (CI run of commit 42e7e7e) reads 30.3 to 51.3 ns up with at
-       most 8.0 % overshoot (lock_overshoot met at every corner), and 47.2 and 65.1 ns down at ff_cold and ss_cold; at tt
-       and ss_hot a slow tail keeps the lock time from being printed (open, lock_time_down).
+       conduction loop after a code step"). The lock bench (CI run of commit 97a2ccf) reads 30.3 to 49.5 ns up with at
+       most 8.4 % overshoot (lock_overshoot met at every corner), and 64.5 to 66.1 ns down at tt, ss_hot and ss_cold;
+       at ff_cold the last periods drift 0.16 to 0.20 % and no lock time is printed (open, lock_time_down).
    * - F4
      - A ±20 % trim cannot reach code 0, which needs 42 µA (ss_cold) to 102 µA (ff_cold) of
        starving current with the first cut's lines.

@@ -32,8 +32,12 @@ The switches mismatch mostly through the kit's length variation, 2 nm (one sigma
 whatever its size, which is 1.5 % of the current of a 0.13 um finger. Eight fingers a switch
 average it to about 0.5 %, against 0.2 % from the threshold. The carrier would need about three
 times less to reach the -40 dBc stretch, so nine times as many fingers for the same width, or a
-longer switch that costs gain. Neither is a cheap way there, so the core was left as it is. The
-carrier row holds with 1.1 dB to spare in the worst sample.
+longer switch that costs gain. Neither is a cheap way there, so the core was left as it is.
+
+The carrier figures of this note were read against cg3 times the source's 200 mV, which the
+pins never see, so they read 1.6 dB low. Against the sideband on the pins the row missed, and
+the switches were split into 16 fingers of 2 µm (note "The carrier was read against the source,
+not the pins").
 
 These runs are scratch runs of the committed circuit, outside CI. The mm_ok switch was set only
 in the scratch copies.

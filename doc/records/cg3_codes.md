@@ -1,38 +1,38 @@
 # cg3 and the sideband gain against code
 
-Transistor figures and model figures from the codes bench of the CI run of commit 42e7e7e, folder /tmp/ci4/main/build/signoff/upmix/spec (schematic leaves, extracted mixer_core), written by `make records`. cg3 is the 3fLO tone over twice the DC input, which equals the 2.41 GHz sideband gain of a baseband sine of the same peak, so the model's cg3 is also its sideband gain. The last column is the sideband bench (code 7, 10 MHz sine).
+Transistor figures and model figures from the codes bench of the CI run of commit 97a2ccf, folder /tmp/ci1/upmix/build/signoff/upmix/spec (schematic leaves, extracted mixer_core), written by `make records`. cg3 is the 3fLO tone over twice the DC input, which equals the 2.41 GHz sideband gain of a baseband sine of the same peak, so the model's cg3 is also its sideband gain. The last column is the sideband bench (code 7, 10 MHz sine).
 
 | corner | code | conduction | cg3 transistors (dB) | cg3 model (dB) | model less transistors (dB) | sideband gain, transistors (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 0.0045 | -24.54 | -24.88 | -0.34 |  |
-| tt | 1 | 0.0065 | -22.53 | -22.90 | -0.37 |  |
-| tt | 2 | 0.0105 | -19.93 | -20.30 | -0.37 |  |
-| tt | 3 | 0.0142 | -18.19 | -18.58 | -0.39 |  |
-| tt | 4 | 0.0236 | -15.23 | -15.71 | -0.48 |  |
-| tt | 5 | 0.0345 | -13.01 | -13.54 | -0.53 |  |
-| tt | 6 | 0.0525 | -11.35 | -12.03 | -0.68 |  |
-| tt | 7 | 0.0829 | -9.94 | -10.57 | -0.62 | -9.89 |
-| ss_hot | 0 | 0.0051 | -24.81 | -24.83 | -0.03 |  |
-| ss_hot | 1 | 0.0073 | -22.72 | -22.80 | -0.08 |  |
-| ss_hot | 2 | 0.0116 | -20.16 | -20.31 | -0.15 |  |
-| ss_hot | 3 | 0.0154 | -18.53 | -18.73 | -0.20 |  |
-| ss_hot | 4 | 0.0246 | -15.82 | -16.14 | -0.32 |  |
-| ss_hot | 5 | 0.0356 | -13.74 | -14.09 | -0.36 |  |
-| ss_hot | 6 | 0.0530 | -11.95 | -12.57 | -0.62 |  |
-| ss_hot | 7 | 0.0804 | -11.16 | -11.67 | -0.51 | -11.08 |
-| ss_cold | 0 | 0.0054 | -22.86 | -23.16 | -0.29 |  |
-| ss_cold | 1 | 0.0075 | -21.34 | -21.70 | -0.36 |  |
-| ss_cold | 2 | 0.0113 | -19.29 | -19.75 | -0.46 |  |
-| ss_cold | 3 | 0.0149 | -17.90 | -18.43 | -0.53 |  |
-| ss_cold | 4 | 0.0236 | -15.55 | -16.14 | -0.59 |  |
-| ss_cold | 5 | 0.0338 | -13.69 | -14.22 | -0.53 |  |
-| ss_cold | 6 | 0.0505 | -11.38 | -11.97 | -0.59 |  |
-| ss_cold | 7 | 0.0793 | -9.90 | -10.58 | -0.68 | -9.83 |
-| ff_cold | 0 | 0.0048 | -23.82 | -24.36 | -0.55 |  |
-| ff_cold | 1 | 0.0068 | -21.96 | -22.48 | -0.52 |  |
-| ff_cold | 2 | 0.0107 | -19.47 | -20.02 | -0.55 |  |
-| ff_cold | 3 | 0.0145 | -17.75 | -18.37 | -0.62 |  |
-| ff_cold | 4 | 0.0239 | -14.72 | -15.44 | -0.72 |  |
-| ff_cold | 5 | 0.0351 | -12.75 | -13.44 | -0.69 |  |
-| ff_cold | 6 | 0.0538 | -11.45 | -12.15 | -0.71 |  |
-| ff_cold | 7 | 0.0856 | -9.65 | -10.35 | -0.70 | -9.61 |
+| tt | 0 | 0.0045 | -24.49 | -24.86 | -0.37 |  |
+| tt | 1 | 0.0065 | -22.48 | -22.88 | -0.40 |  |
+| tt | 2 | 0.0105 | -19.88 | -20.27 | -0.40 |  |
+| tt | 3 | 0.0142 | -18.14 | -18.55 | -0.42 |  |
+| tt | 4 | 0.0235 | -15.17 | -15.69 | -0.53 |  |
+| tt | 5 | 0.0343 | -12.92 | -13.50 | -0.58 |  |
+| tt | 6 | 0.0523 | -11.14 | -11.83 | -0.69 |  |
+| tt | 7 | 0.0826 | -9.83 | -10.47 | -0.64 | -9.79 |
+| ss_hot | 0 | 0.0051 | -24.75 | -24.79 | -0.04 |  |
+| ss_hot | 1 | 0.0074 | -22.65 | -22.74 | -0.09 |  |
+| ss_hot | 2 | 0.0116 | -20.08 | -20.26 | -0.18 |  |
+| ss_hot | 3 | 0.0154 | -18.45 | -18.68 | -0.23 |  |
+| ss_hot | 4 | 0.0247 | -15.73 | -16.09 | -0.36 |  |
+| ss_hot | 5 | 0.0356 | -13.64 | -14.03 | -0.38 |  |
+| ss_hot | 6 | 0.0529 | -11.82 | -12.48 | -0.65 |  |
+| ss_hot | 7 | 0.0801 | -11.12 | -11.66 | -0.55 | -11.04 |
+| ss_cold | 0 | 0.0055 | -22.84 | -23.16 | -0.32 |  |
+| ss_cold | 1 | 0.0075 | -21.31 | -21.70 | -0.39 |  |
+| ss_cold | 2 | 0.0113 | -19.26 | -19.75 | -0.49 |  |
+| ss_cold | 3 | 0.0149 | -17.87 | -18.43 | -0.56 |  |
+| ss_cold | 4 | 0.0235 | -15.51 | -16.14 | -0.63 |  |
+| ss_cold | 5 | 0.0337 | -13.64 | -14.22 | -0.58 |  |
+| ss_cold | 6 | 0.0503 | -11.33 | -11.95 | -0.62 |  |
+| ss_cold | 7 | 0.0791 | -9.71 | -10.43 | -0.72 | -9.66 |
+| ff_cold | 0 | 0.0048 | -23.75 | -24.33 | -0.58 |  |
+| ff_cold | 1 | 0.0068 | -21.90 | -22.45 | -0.56 |  |
+| ff_cold | 2 | 0.0107 | -19.41 | -19.99 | -0.59 |  |
+| ff_cold | 3 | 0.0144 | -17.69 | -18.34 | -0.65 |  |
+| ff_cold | 4 | 0.0238 | -14.64 | -15.41 | -0.77 |  |
+| ff_cold | 5 | 0.0349 | -12.54 | -13.26 | -0.72 |  |
+| ff_cold | 6 | 0.0536 | -11.27 | -11.99 | -0.72 |  |
+| ff_cold | 7 | 0.0853 | -9.53 | -10.24 | -0.71 | -9.49 |

@@ -1,6 +1,6 @@
 # Ripple spur against frequency
 
-Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of commit 42e7e7e, folder /tmp/ci4/main/build/signoff/upmix/spec), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
+Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of commit 97a2ccf, folder /tmp/ci1/upmix/build/signoff/upmix/spec), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
 
 | corner | ripple frequency (MHz) | spur at 3fLO +/- f (dBc) |
 |---|---|---|
@@ -27,7 +27,7 @@ Model: the start and end edges of pulse A move as they did in the ripple bench's
 | ss_hot | 100 | -42.3 |
 | ss_hot | 35 (model, every edge moving as the starts) | -34.1 |
 | ss_hot | 35 (model, starts and ends) | -33.4 |
-| ss_hot | 35 (ripple bench, transistors) | -33.1 |
+| ss_hot | 35 (ripple bench, transistors) | -33.0 |
 | ss_cold | 1 | -17.7 |
 | ss_cold | 1.78 | -17.8 |
 | ss_cold | 3.16 | -18.3 |
@@ -39,16 +39,16 @@ Model: the start and end edges of pulse A move as they did in the ripple bench's
 | ss_cold | 100 | -40.1 |
 | ss_cold | 35 (model, every edge moving as the starts) | -32.0 |
 | ss_cold | 35 (model, starts and ends) | -31.1 |
-| ss_cold | 35 (ripple bench, transistors) | -31.4 |
-| ff_cold | 1 | -29.8 |
-| ff_cold | 1.78 | -29.9 |
-| ff_cold | 3.16 | -30.4 |
-| ff_cold | 5.62 | -31.6 |
-| ff_cold | 10 | -34.1 |
-| ff_cold | 17.8 | -37.9 |
-| ff_cold | 31.6 | -42.4 |
+| ss_cold | 35 (ripple bench, transistors) | -31.3 |
+| ff_cold | 1 | -29.7 |
+| ff_cold | 1.78 | -29.8 |
+| ff_cold | 3.16 | -30.3 |
+| ff_cold | 5.62 | -31.5 |
+| ff_cold | 10 | -34.0 |
+| ff_cold | 17.8 | -37.8 |
+| ff_cold | 31.6 | -42.3 |
 | ff_cold | 56.2 | -47.2 |
-| ff_cold | 100 | -52.2 |
-| ff_cold | 35 (model, every edge moving as the starts) | -44.8 |
+| ff_cold | 100 | -52.1 |
+| ff_cold | 35 (model, every edge moving as the starts) | -44.7 |
 | ff_cold | 35 (model, starts and ends) | -43.2 |
-| ff_cold | 35 (ripple bench, transistors) | -43.3 |
+| ff_cold | 35 (ripple bench, transistors) | -43.2 |
