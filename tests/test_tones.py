@@ -135,14 +135,13 @@ def test_carrier_is_referred_to_what_the_pins_see():
     sideband = abs(tone(time, sine, UPPER_SIDEBAND, START, STOP))
     leak = sideband * 10 ** (-29.8 / 20)
     carrier_run = mixer(time, 0.0, gain, leak)
-    dc_pins = pins(BASEBAND_PEAK)
-    cg3 = third_harmonic_gain(time, mixer(time, dc_pins, gain), dc_pins, START, STOP)
+    cg3 = third_harmonic_gain(time, mixer(time, pin_peak, gain), pin_peak, START, STOP)
 
-    carrier = carrier_dbc(time, carrier_run, cg3, dc_pins, START, STOP)
+    carrier = carrier_dbc(time, carrier_run, cg3, pin_peak, START, STOP)
     assert carrier == pytest.approx(-29.8, abs=0.05)
     assert carrier > -30.0
     assert carrier - carrier_dbc(time, carrier_run, cg3, BASEBAND_PEAK, START, STOP) == pytest.approx(
-        db(BASEBAND_PEAK / dc_pins), abs=0.01)
+        db(BASEBAND_PEAK / pin_peak), abs=0.01)
 
 
 @pytest.mark.parametrize("pin_peak", [0.0, -0.1])
