@@ -244,6 +244,7 @@ set ysense_b [expr {$ynand_b + 5.6}]
 # MSBP share one centroid.
 set fingers 32
 set row_end [expr {2.4 + 0.51 * ($fingers + 1.5)}]
+set strap_end [expr {2.4 + 0.51 * $fingers + 0.13}]
 foreach side {-1 1} {
     set gates {}
     set stripes {}
@@ -277,7 +278,6 @@ foreach side {-1 1} {
     set second [expr {$side > 0 ? "bb_n" : "bb_p"}]
     set outside [expr {$side > 0 ? "out_n" : "out_p"}]
     row switch 0.0 2.0 0.13 $gates $stripes [list $second 0.6 $outside 0.0 $first -0.6]
-    set strap_end [expr {2.4 + 0.51 * $fingers + 0.13}]
     strap t 0.0 2.0 [expr {$side * 2.78}] [expr {$side * $strap_end}]
     strap b 0.0 2.0 [expr {$side * 2.78}] [expr {$side * $strap_end}]
 
