@@ -1,8 +1,9 @@
-* upmix ripple bench: the sideband run with 10 mV at 35 MHz on vdd, measured once vdd_f has settled
+* upmix ripple bench: the sideband run with 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, measured once vdd_f has settled
 .include ../spice/upmix.spice
 .include pa_input.sp
 
 * rippled supply and LO source
+* ripple_mv is the peak amplitude of the 35 MHz tone, in mV
 .param ripple_mv = 10
 vsupply vdd 0 dc {vdd} sin({vdd} {ripple_mv/1000} 35meg)
 vlo lo_src 0 sin(0 0.4 800meg)

@@ -201,7 +201,7 @@ mismatch.
      - -43.2 dB
      - -38.9 dB
      - transistors, CI run, 20 samples
-   * - ripple spur, 10 mV at 35 MHz on vdd, settled supply (ripple)
+   * - ripple spur, 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, settled supply (ripple)
      - at most -30 dBc
      - -43.2 dBc
      - -38.6 dBc
@@ -445,13 +445,16 @@ powers by the best code's conduction (the switches conduct for 2·D of a period)
 Supply ripple
 -------------
 
-A 10 mV, 35 MHz tone on vdd gives a spur of -31.3 dBc at ss_cold and lower elsewhere (ripple
-bench, CI run, measured from 150 ns on, once vdd_f has settled and the loop has locked). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
+A 10 mV peak (20 mV peak to peak), 35 MHz tone on vdd gives a spur of -31.3 dBc at ss_cold and lower elsewhere (ripple
+bench, CI run, measured from 150 ns on, once vdd_f has settled and the loop has locked). The spur
+is a small-signal product and grows with the ripple's amplitude: 10 mV rms (14.1 mV peak) would
+raise it by about 3 dB, to about -28.3 dBc at ss_cold, which misses -30 dBc (scaled from the CI
+run's figure, not simulated). The vdd_f filter is a single pole near 7.5 MHz, so slower ripple passes. The
 model's record "Ripple spur against frequency" (``make records``, table and plot) moves the
 pulse edges as they moved in the CI run's ripple waveforms and refers them to other frequencies
-through that pole. It puts a 10 mV tone at 1 MHz at -17.7 to -29.7 dBc over the corners, and with
+through that pole. It puts a 10 mV peak tone at 1 MHz at -17.7 to -29.7 dBc over the corners, and with
 both edges moving it reads from 0.6 dB below to 0.2 dB above the transistors at 35 MHz, so the
-low-frequency figures can be up to about 0.6 dB optimistic. Allowing for that, vdd should carry less than about 2 mV of ripple below 10 MHz
+low-frequency figures can be up to about 0.6 dB optimistic. Allowing for that, vdd should carry less than about 2 mV peak of ripple below 10 MHz
 for -30 dBc at ss_cold.
 
 Power-up
@@ -469,7 +472,7 @@ from vdd to vdd_f exceeds 85 to 116 mV (about 8 % of vdd) and off when it falls 
 powerup_bypass schematic alone, scratch runs on the circuit of commit f388c4f, note "The
 power-up bypass fired only on a fast ramp").
 In operation its gate sits at vdd (ripple bench, CI run: at most 0.16 mV below the pin with
-10 mV of ripple). The block draws 42 to 73 µA over the corners.
+10 mV peak of ripple). The block draws 42 to 73 µA over the corners.
 
 .. list-table::
    :header-rows: 1
@@ -522,9 +525,10 @@ the sense nodes couple 0 fF to out_p and out_n. The other blocks are not drawn.
 Open items
 ----------
 
-``signoff/pending`` holds every figure not met: the LO duty at the sf and fs crossings (49.06 %
+``signoff/pending`` holds every figure not met and every part not built: the LO duty at the sf and fs crossings (49.06 %
 and 50.86 % against 50 ± 0.25 %), the loop's lock time after a step down at ff_cold, the loop's
-lock after the supply ramp, the twin sense fingers of the plan (not built), the loop at the ff,
+lock after the supply ramp, the twin sense fingers of the plan (not built), the block runs that
+should feed the model (not built; it takes its gate waveforms from the codes transient), the loop at the ff,
 1.08 V, 85 °C crossing and its bias ripple at sf and fs (run for the circuit with 4 µm switch
 fingers), the CI time, and the ripple path's sensitivity of 0.33 ps/mV at ss_cold against its
 0.19 ps/mV budget.

@@ -16,7 +16,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # vdd_f filter of the top level at tt: 17.4 ohm into 32 x 38 pF of MOS decoupling
 FILTER_RC = 17.4 * 32 * 38e-12
-RIPPLE_AMPLITUDE = 10e-3
+RIPPLE_AMPLITUDE = 10e-3  # peak, as benches/ripple.sp applies it
 
 
 def harmonics(parameters, code_entry, orders):
@@ -99,13 +99,13 @@ def ripple(runs, out, source):
         rows.append([corner, "35 (model, starts and ends)", f"{spur(tones.RIPPLE_FREQUENCY):.1f}"])
         rows.append([corner, "35 (ripple bench, transistors)", f"{values['spur_dbc']:.1f}"])
     axes.axhline(-30, color="grey", linestyle="--")
-    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV supply ripple, model")
+    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV peak supply ripple, model")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "ripple_spur.png", dpi=100)
     write_table(out / "ripple_spur.md", "Ripple spur against frequency",
                 f"Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms "
-                f"({source}), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other "
+                f"({source}), 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, with their own amplitude and phase, and are referred to other "
                 f"frequencies through a single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns. The tank "
                 "is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone "
                 "and with both edges, against the transistors. Written by `make records`.",

@@ -98,7 +98,7 @@ stand ahead of the blocks in the netlist, so every change to it draws the sample
 | bench over sensed conduction at code 0 and 7 (codes.sensed_ratio), ext | budget ±10 % over the corners | 0.87, 1.01 | 0.77, 1.00 | **0.71**, 1.02 | 0.84, 0.99 |
 | carrier at 3fLO against the sideband on the pins, worst sample (balance.carrier_dbc), ext | at most -30 dBc | -32.5 dBc | | | |
 | 2fLO over 3fLO, worst sample (balance.lo2_db), ext | at most -35 dB | -38.9 dB | | | |
-| ripple spur at 2.41 GHz ± 35 MHz from a settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -33.0 dBc | -31.3 dBc | -43.2 dBc |
+| ripple spur at 2.41 GHz ± 35 MHz, 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, settled supply (ripple.spur_dbc), ext | at most -30 dBc | -38.6 dBc | -33.0 dBc | -31.3 dBc | -43.2 dBc |
 | LO path delay change at the vdd pin (ripple.path_ps_per_mv), ext | budget 0.19 ps/mV | 0.132 | **0.262** | **0.335** | 0.077 |
 | start-up from a ramp on the vdd pin through the filter, worse of 10 ns and 100 ns (startup.startup_ns), ext | at most 50 ns | 17.6 ns | 23.9 ns | 22.7 ns | 13.8 ns |
 | loop lock after the 10 ns and the 100 ns ramp (startup.lock_10_ns, lock_100_ns), ext | budget 45 ns | **102.4, 83.6 ns** | **not locked by 140 ns, not locked by 140 ns** | **not locked by 140 ns, 90.1 ns** | **61.0, 49.7 ns** |
@@ -153,7 +153,8 @@ The model reads 0.0 to 0.7 dB below the transistors at every code and corner. It
 core as a nonlinear periodic circuit from the gate waveforms of the codes transient and from
 device tables, gate charge and output capacitance that the codes bench takes at the same corner
 (note "A linear switch model reads 1.5 dB low"). The gate waveforms still come from the codes
-transient itself; feeding the model from block runs comes next. The datasheet (doc/datasheet.rst)
+transient itself: the block runs that should feed the model are not built, and `signoff/pending`
+lists them (model_block_runs). The datasheet (doc/datasheet.rst)
 gives every row with its source and run, and `make records` writes the model's longer records
 from the run folder into doc/records.
 
@@ -169,7 +170,7 @@ from the same CI run. The codes plot shows the model's cg3 beside the transistor
 The power-up bypass (leaf powerup_bypass) puts an 800 µm PMOS across the filter resistor while
 the drop across the filter exceeds about 8 % of vdd and opens it once the drop falls below about
 5 % (note "The power-up bypass fired only on a fast ramp"), and the ripple bench prints the
-bypass gate's drop below the pin, at most 0.16 mV with 10 mV of ripple.
+bypass gate's drop below the pin, at most 0.16 mV with 10 mV peak of ripple.
 
 The core sweep (record "cg3 against conduction, mixer_core alone") steps the overlap of the
 extracted core alone and gives cg3 against conduction at the four corners, from which the
@@ -213,7 +214,7 @@ with `.venv/bin` first on PATH (`. .venv/bin/activate`).
 | sideband | whole circuit, sine baseband, code 7, 250 ns | cg_db, power_mw, carrier and fLO±fBB products (reported) |
 | codes (command: `python3 -m upmix.codes`) | whole circuit, 200 mV DC baseband, code 0 held from the operating point to 130 ns, then each code 90 ns, measured over the last 10 ns of each hold; core loads, device tables and .noise of the extracted core; the Fourier model | cg3, conduction (duty), sensed conduction and their ratio, and A/B widths per code, cg3_step_min_db, cg3_span_db, duty_best, model_cg3_db and model_error_db per code, noise_nv_rthz |
 | balance | whole circuit, baseband at vcm then 200 mV DC, code 7, 20 mismatch samples at tt | carrier_dbc, lo2_db, LO duty, A/B offset, width difference |
-| ripple | sideband run with 10 mV at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins and bypass_gate_mv, the largest drop of the bypass gate below the vdd pin (reported) |
+| ripple | sideband run with 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, 350 ns, measured from 150 ns on | spur_dbc, path_ps_per_mv, both spur bins and bypass_gate_mv, the largest drop of the bypass gate below the vdd pin (reported) |
 | startup | whole circuit, vdd pin ramped from 0 in 10 ns (run to 150 ns) and then in 100 ns (run to 240 ns), through the filter, LO from t = 0, baseband at vcm, code 7 | startup_ns (the worse ramp), startup and settled LO duty per ramp, the bypass's on time and release, the loop's lock time per ramp once it has locked within the run |
 | lock | whole circuit, LO arriving 20 ns after the operating point at code 0, a step to code 7 at 130 ns and back to code 0 at 220 ns, 320 ns | conduction per LO period, final conduction, lock time to 1 % and overshoot per hold, sensed conduction and its ratio, sense current and swing, vtrimn |
 | loop | lo_input loop opened at the feedback resistor (Tian probe), .ac | phase_margin_deg |

@@ -1,6 +1,6 @@
 # Ripple spur against frequency
 
-Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of commit 97a2ccf, folder /tmp/ci1/upmix/build/signoff/upmix/spec), 10 mV at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
+Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms (the CI run of commit 97a2ccf, folder /tmp/ci1/upmix/build/signoff/upmix/spec), 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, with their own amplitude and phase, and are referred to other frequencies through a single pole at the vdd_f filter's tt RC of 21.2 ns. The tank is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone and with both edges, against the transistors. Written by `make records`.
 
 | corner | ripple frequency (MHz) | spur at 3fLO +/- f (dBc) |
 |---|---|---|
