@@ -72,6 +72,7 @@ def products(runs, out, source):
 def ripple(runs, out, source):
     """Ripple spur against ripple frequency, from the edge modulation of the ripple bench and the filter pole."""
     frequencies = np.logspace(6, 8, 41)
+    amplitude = f"{RIPPLE_AMPLITUDE * 1e3:.0f} mV peak"
     figure, axes = plt.subplots(figsize=(6, 3.2))
     rows = []
     for corner in CORNERS:
@@ -99,13 +100,13 @@ def ripple(runs, out, source):
         rows.append([corner, "35 (model, starts and ends)", f"{spur(tones.RIPPLE_FREQUENCY):.1f}"])
         rows.append([corner, "35 (ripple bench, transistors)", f"{values['spur_dbc']:.1f}"])
     axes.axhline(-30, color="grey", linestyle="--")
-    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title="10 mV peak supply ripple, model")
+    axes.set(xlabel="ripple frequency (MHz)", ylabel="spur (dBc)", title=f"{amplitude} supply ripple, model")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "ripple_spur.png", dpi=100)
     write_table(out / "ripple_spur.md", "Ripple spur against frequency",
                 f"Model: the start and end edges of pulse A move as they did in the ripple bench's waveforms "
-                f"({source}), 10 mV peak (20 mV peak to peak) at 35 MHz on vdd, with their own amplitude and phase, and are referred to other "
+                f"({source}), {amplitude} ({2 * RIPPLE_AMPLITUDE * 1e3:.0f} mV peak to peak) at 35 MHz on vdd, with their own amplitude and phase, and are referred to other "
                 f"frequencies through a single pole at the vdd_f filter's tt RC of {FILTER_RC * 1e9:.1f} ns. The tank "
                 "is taken as flat within 100 MHz of 3fLO. The rows at 35 MHz compare the model, with the starts alone "
                 "and with both edges, against the transistors. Written by `make records`.",
